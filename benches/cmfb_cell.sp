@@ -7,7 +7,7 @@
 * the stand-in's own cascodes only). The loop is broken on the ctl -> trim-gate wire only, with
 * Middlebrook's double injection (a voltage run and a current run, loading kept on both sides).
 * Bias comes from the bias cell (vbn, vcm, the gm's source and cascode gates); the stand-in's
-* devices are the gm cell's CM source (4u/3u on vbp, cascode 2u/1u on vcp) and trim (2u/2u on ctl,
+* devices are the gm cell's CM source (8u/6u on vbp, cascode 2u/1u on vcp) and trim (2u/2u on ctl,
 * cascode 2u/2u on vcn).
 *
 * Prints: cm_err_mv (closed-loop node CM - vcm), i_cell_ua (cmfb supply current), pm_deg,
@@ -41,14 +41,14 @@ iinj 0 m dc 0 ac 0
 xcw ctlq 0 cparasitic C=40f
 
 * node stand-in, side p
-xpsp sp vbp vdd vdd sg13_hv_pmos w=4u l=3u ng=1 m={ntrim}
+xpsp sp vbp vdd vdd sg13_hv_pmos w=8u l=6u ng=1 m={ntrim}
 xpcp vp vcp sp vdd sg13_hv_pmos w=2u l=1u ng=1 m={ntrim}
 xncp vp vcn dp 0 sg13_hv_nmos w=2u l=2u ng=1 m={ntrim}
 xntp dp ctlq 0 0 sg13_hv_nmos w=2u l=2u ng=1 m={ntrim}
 cnp vp 0 {cnode}
 rnp vp vrn {rnode}
 * node stand-in, side n
-xpsn sn vbp vdd vdd sg13_hv_pmos w=4u l=3u ng=1 m={ntrim}
+xpsn sn vbp vdd vdd sg13_hv_pmos w=8u l=6u ng=1 m={ntrim}
 xpcn vn vcp sn vdd sg13_hv_pmos w=2u l=1u ng=1 m={ntrim}
 xncn vn vcn dn 0 sg13_hv_nmos w=2u l=2u ng=1 m={ntrim}
 xntn dn ctlq 0 0 sg13_hv_nmos w=2u l=2u ng=1 m={ntrim}
@@ -73,19 +73,15 @@ let i_cell_ua = 1e6*i(vddc)
 let v_ctl = v(ctlp)
 let i_trim_ua = 1e6*@n.xntp.nsg13_hv_nmos[ids]/3
 let vds_trim = v(dp)
-let gm_in_us = 1e6*@n.xdut.xm2.nsg13_hv_pmos[gm]
-let gm_d_us = 1e6*@n.xdut.xmd.nsg13_hv_nmos[gm]
+* the cell is probed by its nets only: this bench also runs on the extracted layout
+* (signoff/cmfb.toml), whose devices are renumbered
 let vsd_tail = v(vddcell) - v(xdut.ta)
-let vdsat_tail = @n.xdut.xmta.nsg13_hv_pmos[vdss]
 echo "cm_err_mv = $&cm_err_mv"
 echo "i_cell_ua = $&i_cell_ua"
 echo "v_ctl = $&v_ctl"
 echo "i_trim_ua = $&i_trim_ua"
 echo "vds_trim = $&vds_trim"
-echo "gm_in_us = $&gm_in_us"
-echo "gm_d_us = $&gm_d_us"
 echo "vsd_tail = $&vsd_tail"
-echo "vdsat_tail = $&vdsat_tail"
 destroy all
 
 * ---- DDA open-loop CM transfer, 0 .. vdd ----

@@ -1,9 +1,3 @@
-* bq_hq: the high-Q biquad of snelltune (Q = 1.620, f0 = fc), second of the three sections.
-*   Gm1 in -> n1, Gm2 n1 -> n1, Gm3 n1 -> n2, Gm4 n2 -> n1 (inverted):
-*   H(s) = Gm^2 / (s^2 C1 C2 + s Gm C2 + Gm^2): w0 = Gm/sqrt(C1 C2), Q = sqrt(C1/C2), DC gain +1.
-*   The gm cell is inverting, so Gm1 and Gm3 take their inputs crossed; Gm2 and Gm4 straight.
-*   CM loop 1 is node n1 (three gm outputs on it), loop 2 is node n2 (the section's output, one gm).
-* Ports: inp inn outp outn cmo1 cmi1 cmo2 cmi2 vtp vtn vfp vfn vbp vcp vcn vbn vcm vdd vss
 .subckt bq_hq inp inn outp outn cmo1 cmi1 cmo2 cmi2 vtp vtn vfp vfn vbp vcp vcn vbn vcm vdd vss
 xg1 inn inp n1p n1n cmi1 vtp vtn vfp vfn vbp vcp vcn vdd vss gm
 xg2 n1p n1n n1p n1n cmi1 vtp vtn vfp vfn vbp vcp vcn vdd vss gm
@@ -13,10 +7,10 @@ xcm1 n1p n1n vcm cmo1 vbn vdd vss cmfb
 xcm2 outp outn vcm cmo2 vbn vdd vss cmfb
 * C1: node total 11.82 pF, C2: 4.51 pF (totals in the ratio 21:8, Q = 1.620); MIM = total less the
 * node's gates and wire loads (half of each per-side part); anti-parallel halves.
-xc1a n1p n1n cap_cmim w=61.7u l=61.7u
-xc1b n1n n1p cap_cmim w=61.7u l=61.7u
-xc2a outp outn cap_cmim w=37.2u l=37.2u
-xc2b outn outp cap_cmim w=37.2u l=37.2u
+xc1a n1p n1n cap_cmim w=61.5u l=61.5u
+xc1b n1n n1p cap_cmim w=61.5u l=61.5u
+xc2a outp outn cap_cmim w=33.9u l=33.9u
+xc2b outn outp cap_cmim w=33.9u l=33.9u
 * estimated wire loads: n1 joins four cells and the C1 pair (about 80 um, 20 fF) plus a 3800 um2
 * bottom plate (about 22 fF); n2 joins three cells and the C2 pair (about 60 um, 15 fF) plus 1400 um2
 xw1p n1p vss cparasitic c=40f

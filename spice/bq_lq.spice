@@ -1,10 +1,3 @@
-* bq_lq: the low-Q biquad of snelltune (Q = 0.618, f0 = fc), the last of the three sections.
-*   Gm1 in -> n1, Gm2 n1 -> n1, Gm3 n1 -> n2, Gm4 n2 -> n1 (inverted):
-*   H(s) = Gm^2 / (s^2 C1 C2 + s Gm C2 + Gm^2): w0 = Gm/sqrt(C1 C2), Q = sqrt(C1/C2), DC gain +1.
-*   The gm cell is inverting, so Gm1 and Gm3 take their inputs crossed; Gm2 and Gm4 straight.
-*   CM loop 1 is node n1 (three gm outputs), loop 2 is node n2: the filter output with its 2 pF a side
-*   load (1 pF differential: counted at half against the floating C2).
-* Ports: inp inn outp outn cmo1 cmi1 cmo2 cmi2 vtp vtn vfp vfn vbp vcp vcn vbn vcm vdd vss
 .subckt bq_lq inp inn outp outn cmo1 cmi1 cmo2 cmi2 vtp vtn vfp vfn vbp vcp vcn vbn vcm vdd vss
 xg1 inn inp n1p n1n cmi1 vtp vtn vfp vfn vbp vcp vcn vdd vss gm
 xg2 n1p n1n n1p n1n cmi1 vtp vtn vfp vfn vbp vcp vcn vdd vss gm
@@ -14,10 +7,10 @@ xcm1 n1p n1n vcm cmo1 vbn vdd vss cmfb
 xcm2 outp outn vcm cmo2 vbn vdd vss cmfb
 * C1: node total 4.51 pF, C2: 11.82 pF (totals in the ratio 8:21, Q = 0.618); MIM = total less the
 * node's gates and wire loads (half of each per-side part); anti-parallel halves.
-xc1a n1p n1n cap_cmim w=37.45u l=37.45u
-xc1b n1n n1p cap_cmim w=37.45u l=37.45u
-xc2a outp outn cap_cmim w=58.4u l=58.4u
-xc2b outn outp cap_cmim w=58.4u l=58.4u
+xc1a n1p n1n cap_cmim w=35.3u l=35.3u
+xc1b n1n n1p cap_cmim w=35.3u l=35.3u
+xc2a outp outn cap_cmim w=57.3u l=57.3u
+xc2b outn outp cap_cmim w=57.3u l=57.3u
 * estimated wire loads: n1 joins four cells and the C1 pair (about 80 um, 20 fF) plus a 3800 um2
 * bottom plate (about 22 fF); n2 joins three cells and the C2 pair (about 60 um, 15 fF) plus 1400 um2
 xw1p n1p vss cparasitic c=40f

@@ -1,8 +1,3 @@
-* lpf5: the fifth-order Butterworth low-pass of snelltune with its bias and tune DAC, every CM
-* loop open between a port pair cmoK (the cmfb's ctl) and cmiK (the cmc of the gm cells on that node):
-*   loop 1: lp1 n (a1), loop 2: bq_hq n1, loop 3: bq_hq n2 (a2), loop 4: bq_lq n1, loop 5: bq_lq n2 (out).
-* Order of the sections: single pole, then Q 1.62, then Q 0.62. The sections' DC gains are +1 each.
-* Ports: inp inn outp outn d5 d4 d3 d2 d1 d0 iref vcm cmo1..cmo5 cmi1..cmi5 vdd vss
 .subckt lpf5 inp inn outp outn d5 d4 d3 d2 d1 d0 iref vcm
 + cmo1 cmo2 cmo3 cmo4 cmo5 cmi1 cmi2 cmi3 cmi4 cmi5 vdd vss
 xbias iref iunit vfp vfn vbp vcp vcn vbn vcm vdd vss bias

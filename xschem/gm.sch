@@ -44,7 +44,7 @@ C {lab_pin.sym} 920 30 0 1 {name=l5 lab=dp}
 C {lab_pin.sym} 920 -30 0 1 {name=l6 lab=sp}
 C {lab_pin.sym} 920 0 0 1 {name=l7 lab=sp}
 C {lab_pin.sym} 880 0 0 0 {name=l8 lab=inp}
-T {input, body at own source (headroom): gm1 207 uS at 15 uA, gm1*R_S 2.4; L 0.7u keeps Cgs lag 0.2 deg; pair sigma 0.7 mV} 1050 -40 0 0 0.2 0.2 {}
+T {input, body at own source (headroom): gm1 207 uS at 15 uA, gm1*R_S 2.4; L 0.7u keeps the Cgs lag small; pair sigma(V_T) 0.85 mV. Twice the width cost 0.3 deg of lag at ff_hot for 1.4x in its offset share} 1050 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=M3p
 l=1.5u
 w=3u
@@ -134,7 +134,7 @@ C {lab_pin.sym} 20 470 0 1 {name=l31 lab=zp}
 C {lab_pin.sym} 20 410 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 20 440 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} -20 440 0 0 {name=l34 lab=yp}
-T {PMOS mirror input (wide-swing, gate at y): Vov 0.5 for a fast y pole (0.3 deg), L 1u} 150 400 0 0 0.2 0.2 {}
+T {PMOS mirror input (wide-swing, gate at y): Vov 0.5 for a fast y pole (0.3 deg), L 1u; 4x its area (6u/2u) would halve its offset share for 0.5 deg more lag, which the 2 MHz phase cannot take} 150 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 440 0 0 {name=MPC1p
 l=1u
 w=12u
@@ -188,8 +188,8 @@ C {lab_pin.sym} 20 660 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} -20 660 0 0 {name=l50 lab=vtp}
 T {tune tp: I_T into G, 1:1 copy of the vtp reference (contract 12u/12u)} 150 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 660 0 0 {name=MTNp
-l=12u
-w=16u
+l=24u
+w=32u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -199,7 +199,7 @@ C {lab_pin.sym} 920 630 0 1 {name=l51 lab=dp}
 C {lab_pin.sym} 920 690 0 1 {name=l52 lab=vss}
 C {lab_pin.sym} 920 660 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 880 660 0 0 {name=l54 lab=vtn}
-T {tune tn: I_T out of D, 1:1 copy of the vtn reference (contract 16u/12u)} 1050 620 0 0 0.2 0.2 {}
+T {tune tn: I_T out of D, copy of the vtn reference (16u/12u) at its W/L with 4x its area (32u/24u): its current error reaches the input through R_S'/2} 1050 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 660 0 0 {name=MFPp
 l=12u
 w=12u
@@ -225,10 +225,10 @@ C {lab_pin.sym} 2720 630 0 1 {name=l59 lab=gp}
 C {lab_pin.sym} 2720 690 0 1 {name=l60 lab=vss}
 C {lab_pin.sym} 2720 660 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 2680 660 0 0 {name=l62 lab=vfn}
-T {tune fn: I_T0 14 uA out of G, 1:1 copy of the vfn reference (contract 16u/12u)} 2850 620 0 0 0.2 0.2 {}
+T {tune fn: I_T0 14 uA out of G, 1:1 copy of the vfn reference (contract 16u/12u); more area would put drain junction on G, which the 2 MHz phase cannot take} 2850 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 880 0 0 {name=MCSp
-l=3u
-w=4u
+l=6u
+w=8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -238,7 +238,7 @@ C {lab_pin.sym} 20 910 0 1 {name=l63 lab=csp}
 C {lab_pin.sym} 20 850 0 1 {name=l64 lab=vdd}
 C {lab_pin.sym} 20 880 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} -20 880 0 0 {name=l66 lab=vbp}
-T {fixed CM source 2.5 uA into outp: tail/6 at the tail's L} 150 840 0 0 0.2 0.2 {}
+T {fixed CM source about 2.5 uA into outp: 8u/6u, the vbp copy's W/L at 4x area for offset; the CMFB trims its absolute current, so its L need not match the bias diode's} 150 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 880 0 0 {name=MCCp
 l=1u
 w=2u
@@ -264,7 +264,7 @@ C {lab_pin.sym} 1820 850 0 1 {name=l71 lab=trp}
 C {lab_pin.sym} 1820 910 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 1820 880 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1780 880 0 0 {name=l74 lab=cmc}
-T {CM trim, gate cmc: the contract's 2u/2u reference, 2.5 uA at balance (cmfb sets cmc 0.82 V)} 1950 840 0 0 0.2 0.2 {}
+T {CM trim, gate cmc: the contract's 2u/2u reference, 2.5 uA at balance (cmfb sets cmc 0.82 V); its gate area is the ctl pole of the CM loop} 1950 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 880 0 0 {name=MTCp
 l=2u
 w=2u
@@ -303,7 +303,7 @@ C {lab_pin.sym} 920 1130 0 1 {name=l83 lab=dn}
 C {lab_pin.sym} 920 1070 0 1 {name=l84 lab=sn}
 C {lab_pin.sym} 920 1100 0 1 {name=l85 lab=sn}
 C {lab_pin.sym} 880 1100 0 0 {name=l86 lab=inn}
-T {input, body at own source (headroom): gm1 207 uS at 15 uA, gm1*R_S 2.4; L 0.7u keeps Cgs lag 0.2 deg; pair sigma 0.7 mV} 1050 1060 0 0 0.2 0.2 {}
+T {input, body at own source (headroom): gm1 207 uS at 15 uA, gm1*R_S 2.4; L 0.7u keeps the Cgs lag small; pair sigma(V_T) 0.85 mV. Twice the width cost 0.3 deg of lag at ff_hot for 1.4x in its offset share} 1050 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1100 0 0 {name=M3n
 l=1.5u
 w=3u
@@ -393,7 +393,7 @@ C {lab_pin.sym} 20 1570 0 1 {name=l109 lab=zn}
 C {lab_pin.sym} 20 1510 0 1 {name=l110 lab=vdd}
 C {lab_pin.sym} 20 1540 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} -20 1540 0 0 {name=l112 lab=yn}
-T {PMOS mirror input (wide-swing, gate at y): Vov 0.5 for a fast y pole (0.3 deg), L 1u} 150 1500 0 0 0.2 0.2 {}
+T {PMOS mirror input (wide-swing, gate at y): Vov 0.5 for a fast y pole (0.3 deg), L 1u; 4x its area (6u/2u) would halve its offset share for 0.5 deg more lag, which the 2 MHz phase cannot take} 150 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1540 0 0 {name=MPC1n
 l=1u
 w=12u
@@ -447,8 +447,8 @@ C {lab_pin.sym} 20 1760 0 1 {name=l127 lab=vdd}
 C {lab_pin.sym} -20 1760 0 0 {name=l128 lab=vtp}
 T {tune tp: I_T into G, 1:1 copy of the vtp reference (contract 12u/12u)} 150 1720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1760 0 0 {name=MTNn
-l=12u
-w=16u
+l=24u
+w=32u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -458,7 +458,7 @@ C {lab_pin.sym} 920 1730 0 1 {name=l129 lab=dn}
 C {lab_pin.sym} 920 1790 0 1 {name=l130 lab=vss}
 C {lab_pin.sym} 920 1760 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 880 1760 0 0 {name=l132 lab=vtn}
-T {tune tn: I_T out of D, 1:1 copy of the vtn reference (contract 16u/12u)} 1050 1720 0 0 0.2 0.2 {}
+T {tune tn: I_T out of D, copy of the vtn reference (16u/12u) at its W/L with 4x its area (32u/24u): its current error reaches the input through R_S'/2} 1050 1720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1760 0 0 {name=MFPn
 l=12u
 w=12u
@@ -484,10 +484,10 @@ C {lab_pin.sym} 2720 1730 0 1 {name=l137 lab=gn}
 C {lab_pin.sym} 2720 1790 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 2720 1760 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 2680 1760 0 0 {name=l140 lab=vfn}
-T {tune fn: I_T0 14 uA out of G, 1:1 copy of the vfn reference (contract 16u/12u)} 2850 1720 0 0 0.2 0.2 {}
+T {tune fn: I_T0 14 uA out of G, 1:1 copy of the vfn reference (contract 16u/12u); more area would put drain junction on G, which the 2 MHz phase cannot take} 2850 1720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1980 0 0 {name=MCSn
-l=3u
-w=4u
+l=6u
+w=8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -497,7 +497,7 @@ C {lab_pin.sym} 20 2010 0 1 {name=l141 lab=csn}
 C {lab_pin.sym} 20 1950 0 1 {name=l142 lab=vdd}
 C {lab_pin.sym} 20 1980 0 1 {name=l143 lab=vdd}
 C {lab_pin.sym} -20 1980 0 0 {name=l144 lab=vbp}
-T {fixed CM source 2.5 uA into outn: tail/6 at the tail's L} 150 1940 0 0 0.2 0.2 {}
+T {fixed CM source about 2.5 uA into outn: 8u/6u, the vbp copy's W/L at 4x area for offset; the CMFB trims its absolute current, so its L need not match the bias diode's} 150 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1980 0 0 {name=MCCn
 l=1u
 w=2u
@@ -523,7 +523,7 @@ C {lab_pin.sym} 1820 1950 0 1 {name=l149 lab=trn}
 C {lab_pin.sym} 1820 2010 0 1 {name=l150 lab=vss}
 C {lab_pin.sym} 1820 1980 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 1780 1980 0 0 {name=l152 lab=cmc}
-T {CM trim, gate cmc: the contract's 2u/2u reference, 2.5 uA at balance (cmfb sets cmc 0.82 V)} 1950 1940 0 0 0.2 0.2 {}
+T {CM trim, gate cmc: the contract's 2u/2u reference, 2.5 uA at balance (cmfb sets cmc 0.82 V); its gate area is the ctl pole of the CM loop} 1950 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1980 0 0 {name=MTCn
 l=2u
 w=2u
@@ -549,13 +549,118 @@ m=1
 C {lab_pin.sym} 0 2170 0 1 {name=l157 lab=sp}
 C {lab_pin.sym} 0 2230 0 1 {name=l158 lab=sn}
 T {R_S 11.5 k between the split-tail sources (no DC): R_S' = R_S + 2/gm1 = 21.2 k, Gm 92 uS at code 30} 150 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 2200 0 0 {name=CC
+C {sg13g2_pr/cap_cmim.sym} 900 2200 0 0 {name=CCp
 model=cap_cmim
-w=16.8u
-l=16.8u
+w=15.2u
+l=15.2u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 900 2170 0 1 {name=l159 lab=sp}
-C {lab_pin.sym} 900 2230 0 1 {name=l160 lab=sn}
-T {C_C 0.42 pF across R_S: p2 is 97 MHz tt, 80 MHz ss_cold before C_C; C_C cancels the residual lag (2.3 deg, mostly D node and input Cgs); 2 MHz phase -0.4 tt, +1.4 ss_cold, -1.5 ff_hot} 1050 2160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 2230 0 1 {name=l160 lab=inn}
+C {sg13g2_pr/cap_cmim.sym} 1800 2200 0 0 {name=CCn
+model=cap_cmim
+w=15.2u
+l=15.2u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 2170 0 1 {name=l161 lab=sn}
+C {lab_pin.sym} 1800 2230 0 1 {name=l162 lab=inp}
+T {C_C, the phase-delay capacitor, as two cross-coupled halves of 0.35 pF (15.2u x 15.2u), each from one input to the other side's source node (bottom plate on the input, an integrator node that absorbs it). The current it injects splits between the two sources in the ratio of R_S to R_S', so its lead goes as R_S*C_C: over the corners x1.7 (ss_cold) and x0.54 (ff_hot) against tt. One C_C across R_S leads as R_S^2*C_C/R_S' (x1.9 and x0.46), too wide for the flat lag before it (2.5 to 2.8 deg at every corner, with the wire loads): it could not hold +-1.5 deg. Sized to centre the phase at 2 MHz between ss_cold and ff_hot (gm_cell bench).} 1050 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2500 0 0 {name=CWDp
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 0 2470 0 1 {name=lw0a lab=dp}
+C {lab_pin.sym} 0 2530 0 1 {name=lw0b lab=vss}
+T {estimated wire load 3f on dp: D: M1, M3, tn, fp and R_T, about 20 um of Metal1/2} 60 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 2500 0 0 {name=CWDn
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 2470 0 1 {name=lw1a lab=dn}
+C {lab_pin.sym} 1400 2530 0 1 {name=lw1b lab=vss}
+T {estimated wire load 3f on dn: D: M1, M3, tn, fp and R_T, about 20 um of Metal1/2} 1460 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2700 0 0 {name=CWGp
+model=cparasitic
+C=4f
+spiceprefix=X
+}
+C {lab_pin.sym} 0 2670 0 1 {name=lw2a lab=gp}
+C {lab_pin.sym} 0 2730 0 1 {name=lw2b lab=vss}
+T {estimated wire load 4f on gp: G: R_T, M7, M7', tp and fn, about 25 um} 60 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 2700 0 0 {name=CWGn
+model=cparasitic
+C=4f
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 2670 0 1 {name=lw3a lab=gn}
+C {lab_pin.sym} 1400 2730 0 1 {name=lw3b lab=vss}
+T {estimated wire load 4f on gn: G: R_T, M7, M7', tp and fn, about 25 um} 1460 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2900 0 0 {name=CWYp
+model=cparasitic
+C=2.5f
+spiceprefix=X
+}
+C {lab_pin.sym} 0 2870 0 1 {name=lw4a lab=yp}
+C {lab_pin.sym} 0 2930 0 1 {name=lw4b lab=vss}
+T {estimated wire load 2.5f on yp: y: MC7, MPC1 and the MP1/MP2 gates, about 15 um} 60 2880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 2900 0 0 {name=CWYn
+model=cparasitic
+C=2.5f
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 2870 0 1 {name=lw5a lab=yn}
+C {lab_pin.sym} 1400 2930 0 1 {name=lw5b lab=vss}
+T {estimated wire load 2.5f on yn: y: MC7, MPC1 and the MP1/MP2 gates, about 15 um} 1460 2880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3100 0 0 {name=CWSp
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 0 3070 0 1 {name=lw6a lab=sp}
+C {lab_pin.sym} 0 3130 0 1 {name=lw6b lab=vss}
+T {estimated wire load 3f on sp: source node: tail, M1, R_S and C_C, about 15 um} 60 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 3100 0 0 {name=CWSn
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 3070 0 1 {name=lw7a lab=sn}
+C {lab_pin.sym} 1400 3130 0 1 {name=lw7b lab=vss}
+T {estimated wire load 3f on sn: source node: tail, M1, R_S and C_C, about 15 um} 1460 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3300 0 0 {name=CWOp
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 0 3270 0 1 {name=lw8a lab=outp}
+C {lab_pin.sym} 0 3330 0 1 {name=lw8b lab=vss}
+T {estimated wire load 3f on outp: output inside the cell: MPC2, MC7', MCC, MTC, about 20 um} 60 3280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 3300 0 0 {name=CWOn
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 3270 0 1 {name=lw9a lab=outn}
+C {lab_pin.sym} 1400 3330 0 1 {name=lw9b lab=vss}
+T {estimated wire load 3f on outn: output inside the cell: MPC2, MC7', MCC, MTC, about 20 um} 1460 3280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3600 0 0 {name=CWIp
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 0 3570 0 1 {name=lw10a lab=inp}
+C {lab_pin.sym} 0 3630 0 1 {name=lw10b lab=vss}
+T {estimated load 3f on inp: C_C's bottom plate over the substrate (about 2 fF) and 10 um of input wire} 60 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 3600 0 0 {name=CWIn
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 3570 0 1 {name=lw11a lab=inn}
+C {lab_pin.sym} 1400 3630 0 1 {name=lw11b lab=vss}
+T {estimated load 3f on inn: C_C's bottom plate over the substrate (about 2 fF) and 10 um of input wire} 1460 3580 0 0 0.2 0.2 {}

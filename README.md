@@ -25,7 +25,7 @@ This is the first cut: the whole filter on transistors, at the schematic level.
 Leaf cells (xschem, `xschem/`): `gm`, `cmfb`, `tdac`, `bias`. Levels above (hand-written SPICE,
 `spice/`): `lp1`, `bq_hq`, `bq_lq`, `lpf5` (every CM loop open between a port pair, for the loop-gain
 bench only) and `snelltune` (the IP, loops closed). The bus contract between the cells is
-`docs/interfaces.md`.
+`doc/interfaces.md`.
 
 ## Results
 
@@ -65,8 +65,8 @@ the bias cascodes MUC and MFPC were added (which changes every later device's dr
 
 Everything not met or not built yet is in `signoff/pending`, which CI prints: the offset row, the
 model and its two rows, the datasheet, the drawn bq_hq, and the three planted faults.
-The review of the plan's findings and what the design does about them is `docs/review.md` (with the
-offset table and the noise contributions); design failures met on the way are `docs/failures.md`.
+The review of the plan's findings and what the design does about them is `doc/review.md` (with the
+offset table and the noise contributions); design failures met on the way are `doc/failures.md`.
 
 ## Sign-off
 
@@ -97,5 +97,5 @@ runs after installing what it uses. One bench at one corner while designing:
 with `fixture.inc` (the outside world: supply, 10 uA reference, 1 kohm differential source at vdd/2,
 2 pF loads, code pins through 1 kohm) and `bestcode.inc` (the bisection for the best code) that the
 decks include, and the post scripts; `snelltune/measure.py` the measurement code; `tests/` its tests;
-`signoff/` the configuration and the pending list; `docs/` the review table, the failure notes and
+`signoff/` the configuration and the pending list; `doc/` the review table, the failure notes and
 the interfaces; `doc/design_review.rst` the cases of the plan's second review.

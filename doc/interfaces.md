@@ -27,3 +27,22 @@ Sign of the transconductor: `gm` is inverting. With vd = v(inp) - v(inn), the cu
 node on `outp` is -Gm·vd and the current into the node on `outn` is +Gm·vd, with Gm = 2·a_i/R_S'
 (R_S' = R_S + 2/gm1). A floating capacitor C between the two output nodes then integrates with
 unity-gain frequency Gm/C (2 pF grounded a side counts as 1 pF floating).
+
+## The sections and the levels above the cells
+
+The gm cell is inverting, so a cell whose inputs are crossed passes the signal with its sign kept.
+Each integrating capacitor is floating across its node pair, split into two anti-parallel halves
+so that each node carries one bottom plate. Every section's DC gain is +1.
+
+| Level | Cells | Transfer | CM loops (cmfb ctl → the cmc of the gm cells on that node) |
+|---|---|---|---|
+| `lp1` | Gm1 in → n (crossed), Gm2 n → n (straight, its own load), C across n | H(s) = Gm/(sC + Gm) | one: node n, two gm outputs |
+| `bq_hq` | Gm1 in → n1 (crossed), Gm2 n1 → n1, Gm3 n1 → n2 (crossed), Gm4 n2 → n1 (straight) | H(s) = Gm²/(s²C1C2 + sGmC2 + Gm²): ω0 = Gm/√(C1C2), Q = √(C1/C2) = 1.620 | n1 (three gm outputs) and n2 (the section's output, one) |
+| `bq_lq` | as `bq_hq` | Q = 0.618 | n1 and n2, the filter's output with its 2 pF a side (1 pF differential, counted at half against the floating C2) |
+| `lpf5` | bias, tdac, lp1, bq_hq, bq_lq | the fifth-order Butterworth low-pass | every loop open between cmoK and cmiK: 1 lp1 n, 2 bq_hq n1, 3 bq_hq n2, 4 bq_lq n1, 5 bq_lq n2 |
+| `snelltune` | lpf5 with every cmoK tied to cmiK | the IP | closed |
+
+Ports of the levels: `lp1` inp inn outp outn cmo cmi vtp vtn vfp vfn vbp vcp vcn vbn vcm vdd vss;
+`bq_hq` and `bq_lq` inp inn outp outn cmo1 cmi1 cmo2 cmi2 (bias bus) vdd vss; `lpf5` inp inn outp
+outn d5..d0 iref vcm cmo1..cmo5 cmi1..cmi5 vdd vss; `snelltune` inp inn outp outn d5..d0 iref vcm
+vdd vss.
