@@ -4,8 +4,8 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 PY        ?= python3
 
-.PHONY: all deps netlists tune test clean
-all: netlists
+.PHONY: all deps netlists tune test clean offset-split
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -16,6 +16,9 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  -o build/netlist $< >build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "netlist of $* not written"; exit 1; }
 
+# The drawn cells (Magic, batch), into build/layout/.
+include layout/layout.mk
+
 # The Python packages that the measurement code and its tests import.
 deps:
 	$(PY) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
@@ -24,10 +27,42 @@ clean:
 	rm -rf build
 
 # The main job: the filter at typical, its AC response and best code (tune bench).
-tune: deps netlists
+tune: deps netlists layout
 	signoff sim signoff/snelltune.toml tune --corner tt
 
-# The tests: the measurement code's pytest, then the sign-off run, whole.
-test: deps netlists
+# The tests: pytest (measurement code, layout rules), then every sign-off configuration, whole.
+test: deps netlists layout
 	$(PY) -m pytest -q tests
+	$(PY) layout/rules.py build/layout/cmfb.gds
+	$(PY) layout/rules.py build/layout/gm.gds
 	signoff run signoff/snelltune.toml
+	signoff run signoff/cmfb.toml
+	signoff run signoff/gm.toml
+
+# The crossings, outside CI: each block's shortest bench and the tune bench (the whole filter) at
+# the four crossings of the specification's ranges (benches/crossings.toml), one signoff run a
+# bench and crossing, as many side by side as the machine has cores (CROSS_JOBS; one ngspice
+# thread a run). Each run's console log is build/crossings/BENCH.CROSSING.out, its folder
+# build/crossings/BENCH.CROSSING/; benches/crossings.py then writes the summary doc/crossings.md.
+CROSS_CORNERS := ss_cold_3v6 ff_hot_3v0 ss_rc_bcs ff_rc_wcs
+CROSS_BENCHES := tune gm_cell cmfb_cell tdac_cell
+CROSS_JOBS    ?= $(shell nproc)
+CROSS_RUNS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b).$(c).out))
+
+.PHONY: crossings
+crossings: deps netlists layout
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory -j$(CROSS_JOBS) $(CROSS_RUNS)
+	$(PY) benches/crossings.py build/crossings benches/crossings.toml doc/crossings.md \
+	  $(CROSS_BENCHES) -- $(CROSS_CORNERS)
+
+# One run: BENCH.CROSSING; its exit status is the log's last line (a missed row is a result here).
+build/crossings/%.out:
+	@mkdir -p build/crossings
+	signoff sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  -j 1 --out build/crossings/$* >$@.log 2>&1; echo "exit $$?" >>$@.log; mv $@.log $@
+
+# The offset split by device group (outside CI, about 12 minutes on 8 cores): the offset bench at
+# tt, 30 samples, with mismatch on in one group at a time. Prints one sigma a group.
+offset-split: deps netlists
+	$(PY) snelltune/offset_split.py

@@ -1,12 +1,14 @@
 gm_cell: one transconductor at its best code - Gm, Gm*r_out, phase at 2 MHz, HD3, operating point
-* Cell bench (no row). Cells: gm, bias. Outside world only: the supply, the 10 uA reference through
+* Cell bench. Cells: gm, bias, tdac. Outside world only: the supply, the 10 uA reference through
 * 100 Mohm, the input through 1 kohm at vcm. Each output goes through an ammeter (0 V) onto a node
 * with 0.3 pF and the gate of a next gm input; the node is held at vcm through 1 kohm, low against
 * the cell's r_out, so the measured current is Gm*vd (output swing about 0.1*vd).
 * The tune bus vtp/vtn comes from the tdac cell, fed with iunit by the bias cell; its code pins are
 * static levels through 1 kohm, set from the parameter code (alterparam code, then reset).
 * cmc: set by a DC source (vcmc). The bench finds the cmc that zeroes the output CM current at each
-* code it reports (what the cmfb will do) and prints it with the trim current; outputs are held.
+* code it reports (what the cmfb will do) and prints it; outputs are held.
+* The cell is read by its nets only (its supply through vddc, its pins), so that the bench runs on the
+* extracted netlist too, whose devices are renumbered.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -39,7 +41,9 @@ vin ins vcm dc 0 ac -0.5 sin(0 -75m 200k)
 rip ips inp 1k
 rin ins inn 1k
 
-xdut inp inn outp outn cmc vtp vtn vfp vfn vbp vcp vcn vdd vss gm
+* the cell under test on its own supply source, so that its supply current can be read
+vddc vddc 0 {vdd}
+xdut inp inn outp outn cmc vtp vtn vfp vfn vbp vcp vcn vddc vss gm
 
 * output nodes: ammeter, 0.3 pF, next gm's input gate, 1 kohm to the bench's hold at VDD/2 (vhold, the
 * low-impedance load; it keeps CM error currents out of the bias's vcm divider); AC test source in vhp/vhn
@@ -166,52 +170,16 @@ alterparam code = $&code_best
 reset
 alter vcmc dc = cmc_vbest
 op
-let i_tail_ua = @n.xdut.xmtailp.nsg13_hv_pmos[ids]*1e6
-let i_m3_ua = @n.xdut.xm3p.nsg13_hv_nmos[ids]*1e6
-let i_m7_ua = @n.xdut.xm7p.nsg13_hv_nmos[ids]*1e6
-let i_m7b_ua = @n.xdut.xm7bp.nsg13_hv_nmos[ids]*1e6
-let i_trim_ua = @n.xdut.xmtrp.nsg13_hv_nmos[ids]*1e6
 let vout_cm = (v(outp) + v(outn))/2
 let icm_err_ua = (i(vsp) + i(vsn))*1e6
-echo "i_tail_ua = $&i_tail_ua"
-echo "i_m3_ua = $&i_m3_ua"
-echo "i_m7_ua = $&i_m7_ua"
-echo "i_m7b_ua = $&i_m7b_ua"
-echo "i_trim_ua = $&i_trim_ua"
 echo "vout_cm = $&vout_cm"
 echo "icm_err_ua = $&icm_err_ua"
-* supply current of the cell: every device with its source on vdd
-let icell = 0
-foreach d xmtailp xmtailn xmtpp xmtpn xmfpp xmfpn xmp1p xmp2p xmp1n xmp2n xmcsp xmcsn
-  set nm = "n.xdut.$d"
-  let icell = icell + @{$nm}.nsg13_hv_pmos[ids]
-end
-let i_cell_ua = icell*1e6
+* supply current of the cell under test (vddc feeds xdut alone)
+let i_cell_ua = -i(vddc)*1e6
 echo "i_cell_ua = $&i_cell_ua"
 * supply current of bias (iref itself and iunit's 5 uA come through the bench and the tdac pin)
 let i_bias_ua = -i(vddb)*1e6
 echo "i_bias_ua = $&i_bias_ua"
-* headroom: V_DS - V_dsat of every saturated device (M3 is a diode), both sides
-let vmin = 10
-foreach d xm7p xm7bp xmc7p xmc7bp xmtnp xmfnp xmtrp xmtcp xm7n xm7bn xmc7n xmc7bn xmtnn xmfnn xmtrn xmtcn
-  set nm = "n.xdut.$d"
-  let vv = @{$nm}.nsg13_hv_nmos[vds] - @{$nm}.nsg13_hv_nmos[vdss]
-  if vv < vmin
-    let vmin = vv
-    set dmin = $d
-  end
-end
-foreach d xmtailp xm1p xmp1p xmpc1p xmp2p xmpc2p xmtpp xmfpp xmcsp xmccp xmtailn xm1n xmp1n xmpc1n xmp2n xmpc2n xmtpn xmfpn xmcsn xmccn
-  set nm = "n.xdut.$d"
-  let vv = @{$nm}.nsg13_hv_pmos[vds] - @{$nm}.nsg13_hv_pmos[vdss]
-  if vv < vmin
-    let vmin = vv
-    set dmin = $d
-  end
-end
-let headroom_min_mv = vmin*1e3
-echo "headroom_min_mv = $&headroom_min_mv"
-echo "headroom_min_device $dmin"
 
 * ---------- Gm and its phase at 2 MHz ----------
 ac dec 20 10k 20meg

@@ -4,6 +4,9 @@ For each group, a scratch copy of the leaf netlists and the SPICE levels keeps t
 in that group's devices only (every other MOS, rhigh, rppd and cap_cmim gets mm_ok=0), and the
 offset bench runs on it with the offset row's 30 fixed seeds at tt. Each group's sigma is printed;
 their root sum of squares against the whole run shows how far the groups are independent.
+Every leaf cell is simulated from its schematic here (drawn ones too), and the group "all" is the
+reference run of the same netlists: a 30-sample sigma moves with the draw (about +-13 %, more where
+the device list changes), so groups are compared within one split, not with the offset row's run.
 
 The groups follow the offset table of doc/review.md. A device of the gm cell is named by its role
 and a side letter (M3p, M3n); the side letter is dropped before matching.
@@ -98,9 +101,12 @@ def run(root, group, work):
     text = res.stdout + res.stderr
     (work / "sim.log").write_text(text)
     m = re.search(r"offset tt mismatch: .*\(sigma ([0-9.eE+-]+)\)", text)
-    if res.returncode not in (0, 1) or not m:
-        raise SystemExit(f"offset_split: group {group} gave no sigma; see {work}/sim.log")
-    return float(m.group(1))
+    if res.returncode in (0, 1) and m:
+        return float(m.group(1))
+    # a group that carries no DC (the MIMs) moves no sample: every sample equal is a sigma of zero
+    if res.returncode in (0, 1) and re.search(r"all 30 samples at tt gave the same", text):
+        return 0.0
+    raise SystemExit(f"offset_split: group {group} gave no sigma; see {work}/sim.log")
 
 
 def main(argv):

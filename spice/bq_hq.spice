@@ -7,10 +7,10 @@ xcm1 n1p n1n vcm cmo1 vbn vdd vss cmfb
 xcm2 outp outn vcm cmo2 vbn vdd vss cmfb
 * C1: node total 11.82 pF, C2: 4.51 pF (totals in the ratio 21:8, Q = 1.620); MIM = total less the
 * node's gates and wire loads (half of each per-side part); anti-parallel halves.
-xc1a n1p n1n cap_cmim w=61.5u l=61.5u
-xc1b n1n n1p cap_cmim w=61.5u l=61.5u
-xc2a outp outn cap_cmim w=33.9u l=33.9u
-xc2b outn outp cap_cmim w=33.9u l=33.9u
+xc1a n1p n1n cap_cmim w=60.7u l=60.7u
+xc1b n1n n1p cap_cmim w=60.7u l=60.7u
+xc2a outp outn cap_cmim w=34.3u l=34.3u
+xc2b outn outp cap_cmim w=34.3u l=34.3u
 * estimated wire loads: n1 joins four cells and the C1 pair (about 80 um, 20 fF) plus a 3800 um2
 * bottom plate (about 22 fF); n2 joins three cells and the C2 pair (about 60 um, 15 fF) plus 1400 um2
 xw1p n1p vss cparasitic c=40f

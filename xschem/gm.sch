@@ -22,7 +22,7 @@ C {iopin.sym} -400 -80 0 0 {name=p14 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MTAILp
 l=3u
 w=24u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -48,7 +48,7 @@ T {input, body at own source (headroom): gm1 207 uS at 15 uA, gm1*R_S 2.4; L 0.7
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=M3p
 l=1.5u
 w=3u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -73,7 +73,7 @@ T {R_T 15.2 k: R_T*gm3 = 1.17..1.3 gives t = 0.0215/LSB; w 2u for match (0.8 %),
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=M7p
 l=1.5u
 w=3u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -86,7 +86,7 @@ T {output device, copy of M3 (a_i^2*I_B), turns in the PMOS mirror to outp} 150 
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 220 0 0 {name=MC7p
 l=2u
 w=8u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -99,7 +99,7 @@ T {cascode of M7 on vcn: gives M7 the same V_DS as M7b so their copies cancel at
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 220 0 0 {name=M7Bp
 l=1.5u
 w=3u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -112,7 +112,7 @@ T {output device M7', copy of M3 (a_i^2*I_B), sinks at outn} 1950 180 0 0 0.2 0.
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 220 0 0 {name=MC7Bp
 l=2u
 w=8u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -138,7 +138,7 @@ T {PMOS mirror input (wide-swing, gate at y): Vov 0.5 for a fast y pole (0.3 deg
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 440 0 0 {name=MPC1p
 l=1u
 w=12u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -164,7 +164,7 @@ T {PMOS mirror output, 1:1 with MP1, to outp} 1950 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 440 0 0 {name=MPC2p
 l=1u
 w=12u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -177,7 +177,7 @@ T {cascode of the mirror output on vcp: r_out; Vov 0.2} 2850 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 660 0 0 {name=MTPp
 l=12u
 w=12u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -190,7 +190,7 @@ T {tune tp: I_T into G, 1:1 copy of the vtp reference (contract 12u/12u)} 150 62
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 660 0 0 {name=MTNp
 l=24u
 w=32u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -203,7 +203,7 @@ T {tune tn: I_T out of D, copy of the vtn reference (16u/12u) at its W/L with 4x
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 660 0 0 {name=MFPp
 l=12u
 w=12u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -216,7 +216,7 @@ T {tune fp: I_T0 14 uA into D, 1:1 copy of the vfp reference (contract 12u/12u)}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 660 0 0 {name=MFNp
 l=12u
 w=16u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -229,7 +229,7 @@ T {tune fn: I_T0 14 uA out of G, 1:1 copy of the vfn reference (contract 16u/12u
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 880 0 0 {name=MCSp
 l=6u
 w=8u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -281,7 +281,7 @@ T {cascode of the CM trim on vcn: r_out} 2850 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MTAILn
 l=3u
 w=24u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -307,7 +307,7 @@ T {input, body at own source (headroom): gm1 207 uS at 15 uA, gm1*R_S 2.4; L 0.7
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1100 0 0 {name=M3n
 l=1.5u
 w=3u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -332,7 +332,7 @@ T {R_T 15.2 k: R_T*gm3 = 1.17..1.3 gives t = 0.0215/LSB; w 2u for match (0.8 %),
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1320 0 0 {name=M7n
 l=1.5u
 w=3u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -345,7 +345,7 @@ T {output device, copy of M3 (a_i^2*I_B), turns in the PMOS mirror to outn} 150 
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1320 0 0 {name=MC7n
 l=2u
 w=8u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -358,7 +358,7 @@ T {cascode of M7 on vcn: gives M7 the same V_DS as M7b so their copies cancel at
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1320 0 0 {name=M7Bn
 l=1.5u
 w=3u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -371,7 +371,7 @@ T {output device M7', copy of M3 (a_i^2*I_B), sinks at outp} 1950 1280 0 0 0.2 0
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1320 0 0 {name=MC7Bn
 l=2u
 w=8u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -397,7 +397,7 @@ T {PMOS mirror input (wide-swing, gate at y): Vov 0.5 for a fast y pole (0.3 deg
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1540 0 0 {name=MPC1n
 l=1u
 w=12u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -423,7 +423,7 @@ T {PMOS mirror output, 1:1 with MP1, to outn} 1950 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1540 0 0 {name=MPC2n
 l=1u
 w=12u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -436,7 +436,7 @@ T {cascode of the mirror output on vcp: r_out; Vov 0.2} 2850 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=MTPn
 l=12u
 w=12u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -449,7 +449,7 @@ T {tune tp: I_T into G, 1:1 copy of the vtp reference (contract 12u/12u)} 150 17
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1760 0 0 {name=MTNn
 l=24u
 w=32u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -462,7 +462,7 @@ T {tune tn: I_T out of D, copy of the vtn reference (16u/12u) at its W/L with 4x
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1760 0 0 {name=MFPn
 l=12u
 w=12u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -475,7 +475,7 @@ T {tune fp: I_T0 14 uA into D, 1:1 copy of the vfp reference (contract 12u/12u)}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1760 0 0 {name=MFNn
 l=12u
 w=16u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -488,7 +488,7 @@ T {tune fn: I_T0 14 uA out of G, 1:1 copy of the vfn reference (contract 16u/12u
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1980 0 0 {name=MCSn
 l=6u
 w=8u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -551,8 +551,8 @@ C {lab_pin.sym} 0 2230 0 1 {name=l158 lab=sn}
 T {R_S 11.5 k between the split-tail sources (no DC): R_S' = R_S + 2/gm1 = 21.2 k, Gm 92 uS at code 30} 150 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 2200 0 0 {name=CCp
 model=cap_cmim
-w=15.2u
-l=15.2u
+w=15.5u
+l=15.5u
 m=1
 spiceprefix=X
 }
@@ -560,107 +560,11 @@ C {lab_pin.sym} 900 2170 0 1 {name=l159 lab=sp}
 C {lab_pin.sym} 900 2230 0 1 {name=l160 lab=inn}
 C {sg13g2_pr/cap_cmim.sym} 1800 2200 0 0 {name=CCn
 model=cap_cmim
-w=15.2u
-l=15.2u
+w=15.5u
+l=15.5u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1800 2170 0 1 {name=l161 lab=sn}
 C {lab_pin.sym} 1800 2230 0 1 {name=l162 lab=inp}
-T {C_C, the phase-delay capacitor, as two cross-coupled halves of 0.35 pF (15.2u x 15.2u), each from one input to the other side's source node (bottom plate on the input, an integrator node that absorbs it). The current it injects splits between the two sources in the ratio of R_S to R_S', so its lead goes as R_S*C_C: over the corners x1.7 (ss_cold) and x0.54 (ff_hot) against tt. One C_C across R_S leads as R_S^2*C_C/R_S' (x1.9 and x0.46), too wide for the flat lag before it (2.5 to 2.8 deg at every corner, with the wire loads): it could not hold +-1.5 deg. Sized to centre the phase at 2 MHz between ss_cold and ff_hot (gm_cell bench).} 1050 2260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2500 0 0 {name=CWDp
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 2470 0 1 {name=lw0a lab=dp}
-C {lab_pin.sym} 0 2530 0 1 {name=lw0b lab=vss}
-T {estimated wire load 3f on dp: D: M1, M3, tn, fp and R_T, about 20 um of Metal1/2} 60 2480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 2500 0 0 {name=CWDn
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 1400 2470 0 1 {name=lw1a lab=dn}
-C {lab_pin.sym} 1400 2530 0 1 {name=lw1b lab=vss}
-T {estimated wire load 3f on dn: D: M1, M3, tn, fp and R_T, about 20 um of Metal1/2} 1460 2480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2700 0 0 {name=CWGp
-model=cparasitic
-C=4f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 2670 0 1 {name=lw2a lab=gp}
-C {lab_pin.sym} 0 2730 0 1 {name=lw2b lab=vss}
-T {estimated wire load 4f on gp: G: R_T, M7, M7', tp and fn, about 25 um} 60 2680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 2700 0 0 {name=CWGn
-model=cparasitic
-C=4f
-spiceprefix=X
-}
-C {lab_pin.sym} 1400 2670 0 1 {name=lw3a lab=gn}
-C {lab_pin.sym} 1400 2730 0 1 {name=lw3b lab=vss}
-T {estimated wire load 4f on gn: G: R_T, M7, M7', tp and fn, about 25 um} 1460 2680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2900 0 0 {name=CWYp
-model=cparasitic
-C=2.5f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 2870 0 1 {name=lw4a lab=yp}
-C {lab_pin.sym} 0 2930 0 1 {name=lw4b lab=vss}
-T {estimated wire load 2.5f on yp: y: MC7, MPC1 and the MP1/MP2 gates, about 15 um} 60 2880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 2900 0 0 {name=CWYn
-model=cparasitic
-C=2.5f
-spiceprefix=X
-}
-C {lab_pin.sym} 1400 2870 0 1 {name=lw5a lab=yn}
-C {lab_pin.sym} 1400 2930 0 1 {name=lw5b lab=vss}
-T {estimated wire load 2.5f on yn: y: MC7, MPC1 and the MP1/MP2 gates, about 15 um} 1460 2880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3100 0 0 {name=CWSp
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 3070 0 1 {name=lw6a lab=sp}
-C {lab_pin.sym} 0 3130 0 1 {name=lw6b lab=vss}
-T {estimated wire load 3f on sp: source node: tail, M1, R_S and C_C, about 15 um} 60 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 3100 0 0 {name=CWSn
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 1400 3070 0 1 {name=lw7a lab=sn}
-C {lab_pin.sym} 1400 3130 0 1 {name=lw7b lab=vss}
-T {estimated wire load 3f on sn: source node: tail, M1, R_S and C_C, about 15 um} 1460 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3300 0 0 {name=CWOp
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 3270 0 1 {name=lw8a lab=outp}
-C {lab_pin.sym} 0 3330 0 1 {name=lw8b lab=vss}
-T {estimated wire load 3f on outp: output inside the cell: MPC2, MC7', MCC, MTC, about 20 um} 60 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 3300 0 0 {name=CWOn
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 1400 3270 0 1 {name=lw9a lab=outn}
-C {lab_pin.sym} 1400 3330 0 1 {name=lw9b lab=vss}
-T {estimated wire load 3f on outn: output inside the cell: MPC2, MC7', MCC, MTC, about 20 um} 1460 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3600 0 0 {name=CWIp
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 3570 0 1 {name=lw10a lab=inp}
-C {lab_pin.sym} 0 3630 0 1 {name=lw10b lab=vss}
-T {estimated load 3f on inp: C_C's bottom plate over the substrate (about 2 fF) and 10 um of input wire} 60 3580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 3600 0 0 {name=CWIn
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 1400 3570 0 1 {name=lw11a lab=inn}
-C {lab_pin.sym} 1400 3630 0 1 {name=lw11b lab=vss}
-T {estimated load 3f on inn: C_C's bottom plate over the substrate (about 2 fF) and 10 um of input wire} 1460 3580 0 0 0.2 0.2 {}
+T {C_C, the phase-delay capacitor, as two cross-coupled halves of 0.36 pF (15.5u x 15.5u), each from one input to the other side's source node (bottom plate on the input, an integrator node that absorbs it). The current it injects splits between the two sources in the ratio of R_S to R_S', so its lead goes as R_S*C_C: over the corners x1.7 (ss_cold) and x0.54 (ff_hot) against tt. One C_C across R_S leads as R_S^2*C_C/R_S' (x1.9 and x0.46), too wide for the flat lag before it (2.5 to 2.8 deg at every corner, with the wire loads): it could not hold +-1.5 deg. Sized to centre the phase at 2 MHz between ss_cold and ff_hot (gm_cell bench).} 1050 2260 0 0 0.2 0.2 {}

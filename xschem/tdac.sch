@@ -7,7 +7,7 @@ E {}
 T {tdac: 6-bit binary-weighted tune-current DAC. I_T = code x I_LSB, I_LSB = iunit/10 = 0.5 uA (0 to 31.5 uA).
 iunit (5 uA, sunk by bias) -> cascoded PMOS input MPR/MCR of 10 units; bit k copies 2^k units; NMOS switch MSk,
 gated directly by dk (on at dk = vdd), steers the branch into the vtn diode MN1. MN2 copies vtn 1:1 into
-the vtp diode MP6. No logic, no bias current of its own beyond I_T and its copy.
+the vtp diode MP6. No logic; its own currents beyond I_T and its copy are I_T/4 (MCN2 bias), MPS and the keep-alive MK1..MK5 (below).
 Unit: sg13_hv_pmos w=2u l=8u (one finger). Branch k is ONE device of 2^k unit fingers (w = 2^k x 2u, ng = 2^k,
 each finger exactly a unit): the kit scales mismatch by total w*l, so the branch has the sigma of 2^k
 independent units (m would share one draw), and narrow-width/end effects track finger by finger.} -200 -560 0 0 0.3 0.3 {}
@@ -383,6 +383,79 @@ densities, so z3 = vtn and z2 = z3. Cost: I_T/4 (<= 8 uA). At high codes vtp dro
 MPS: w=1u l=16u on the iunit mirror, ~0.13 uA into g2 at every code. Without it the loop
 g2 -> MCN2 -> vtp -> MP7 -> g2 has a second, zero-current state (g2 = 0, vtp = vdd: met at ss_cold
 codes 52 and 54). At code 1 it lifts z2 to vtn + 0.09 V (MN2 +0.13 %); from code ~8 up it is lost in I_T/4.} 850 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 30 0 0 {name=MK1
+l=20u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 60 0 1 {name=lkMK1d lab=k1}
+C {lab_pin.sym} 1480 30 0 0 {name=lkMK1g lab=a}
+C {lab_pin.sym} 1520 0 0 1 {name=lkMK1s lab=vdd}
+C {lab_pin.sym} 1520 30 0 1 {name=lkMK1b lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 150 0 0 {name=MK2
+l=4u
+w=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 120 0 1 {name=lkMK2d lab=k1}
+C {lab_pin.sym} 1480 150 0 0 {name=lkMK2g lab=k1}
+C {lab_pin.sym} 1520 180 0 1 {name=lkMK2s lab=vss}
+C {lab_pin.sym} 1520 150 0 1 {name=lkMK2b lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 150 0 0 {name=MK3
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 120 0 1 {name=lkMK3d lab=k4}
+C {lab_pin.sym} 1680 150 0 0 {name=lkMK3g lab=k1}
+C {lab_pin.sym} 1720 180 0 1 {name=lkMK3s lab=vss}
+C {lab_pin.sym} 1720 150 0 1 {name=lkMK3b lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 30 0 0 {name=MK4
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 60 0 1 {name=lkMK4d lab=k4}
+C {lab_pin.sym} 1680 30 0 0 {name=lkMK4g lab=k4}
+C {lab_pin.sym} 1720 0 0 1 {name=lkMK4s lab=vdd}
+C {lab_pin.sym} 1720 30 0 1 {name=lkMK4b lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 30 0 0 {name=MK5
+l=6u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 60 0 1 {name=lkMK5d lab=vtn}
+C {lab_pin.sym} 1880 30 0 0 {name=lkMK5g lab=k4}
+C {lab_pin.sym} 1920 0 0 1 {name=lkMK5s lab=vdd}
+C {lab_pin.sym} 1920 30 0 1 {name=lkMK5b lab=vdd}
+T {Keep-alive current I_K into vtn (MK1..MK5), so that code 0 has a defined operating point. Without it every
+device on vtn, vtp, z2 and MP7's loop carries only leakage at code 0 (3e-17 A at ss_cold, -40 C), and ngspice's
+gmin and source stepping fail (the op is found only by its transient fallback); 10 pA already defines it.
+A two-stage divider, each node of it at 2 nA or more, in place of one 1/2000-unit device (w=0.3u, l > 1 mm):
+MK1: w=0.5u l=20u on the unit gate a, W/L 1/40 against the unit's 1/4: about 1/10 unit, 55 nA.
+MK2: w=10u l=4u, NMOS diode at k1 (weak inversion at 55 nA).
+MK3: w=1u l=10u on k1, W/L 0.1 against MK2's 2.5: about 2.2 nA out of the PMOS diode MK4 (w=4u l=4u).
+MK5: w=0.5u l=6u on k4, W/L 1/12 of MK4's: I_K = 0.33 nA ss_cold, 0.28 nA tt, 0.26 nA ff_hot
+(the weak-inversion ratios move with V_T(L); any value from 10 pA to 1 nA serves).
+Cost: I_T = code x I_LSB + I_K, +0.05 to +0.07 % at code 1, and every tune copy carries I_K; in the gm,
+tp and tn both carry it, so M3's current is unchanged and a_i moves by I_K/I_LSB = 0.0006 code.
+A first version with MK3 at 0.1 nA into MK4 (w=0.3u l=20u, 2u/8u diode) left k4 at 250 Mohm and
+the whole filter's op at code 63, ss_cold, again needed the transient fallback.} 1500 240 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -300 0 0 {name=p0 lab=d5}
 C {ipin.sym} -300 -280 0 0 {name=p1 lab=d4}
 C {ipin.sym} -300 -260 0 0 {name=p2 lab=d3}
