@@ -33,11 +33,11 @@ tune: deps netlists layout
 # The tests: pytest (measurement code, layout rules), then every sign-off configuration, whole.
 test: deps netlists layout
 	$(PY) -m pytest -q tests
-	$(PY) layout/rules.py build/layout/cmfb.gds
-	$(PY) layout/rules.py build/layout/gm.gds
+	$(MAKE) --no-print-directory layout-rules
 	signoff run signoff/snelltune.toml
 	signoff run signoff/cmfb.toml
 	signoff run signoff/gm.toml
+	signoff run signoff/bq_hq.toml
 
 # The crossings, outside CI: each block's shortest bench and the tune bench (the whole filter) at
 # the four crossings of the specification's ranges (benches/crossings.toml), one signoff run a

@@ -17,7 +17,7 @@
 * either rail.
 .param ntrim=3 cnode=0.14p rnode=1e12 vic=0
 .csparam vdd={vdd}
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
 * ammeter of the cell's supply

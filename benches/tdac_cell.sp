@@ -1,9 +1,10 @@
 tdac_cell: 6-bit tune-current DAC, all 64 codes, I_T read in one copy of each reference device
 * Prints it_code0_ua, it_code28_ua, it_code63_ua (tn copy), itp_code63_ua (tp copy), err_max_pct (worst
 * |I/(code x 0.5 uA) - 1| over codes 1..63, tn copy; errp_max_pct the same for the tp copy), mono (1 when
-* both copies rise at every code step), and at code 63 the nodes vtn, vtp, iunit and the headroom
-* V_DS - Vdsat (hr_*_v) of the devices that run out first: MN2 (V_DS = z2, under its cascode), the
-* input pair MPR/MCR and the 32x branch MP5/MC5.
+* both copies rise at every code step), and at code 63 the nodes vtn, vtp, iunit and the V_DS
+* (vds_*_v, read from node voltages, so that the bench runs on the extracted cell too) of the devices
+* that run out first: MN2 (V_DS = z2, under its cascode), the input pair MPR/MCR and the 32x branch
+* MP5/MC5.
 * The sign-off tool supplies the kit's corner header and the cell netlists.
 
 vsup vdd 0 {vdd}
@@ -30,22 +31,25 @@ rb0 b0 d0 1k
 
 xdut d5 d4 d3 d2 d1 d0 iunit vtp vtn vdd vss tdac
 
-* Load: the 10 gm cells copy vtn and vtp 1:1, two tn and two tp copies a cell, 20 of each; their gate
-* capacitance (tt: about 0.59 pF a tn copy, 0.49 pF a tp copy, so about 12 pF on vtn, 10 pF on vtp) is
-* the load. Drains at 1.1 V, about where the gm's D and G nodes sit. Bench-only devices: m is fine here.
+* Load: the 10 gm cells copy vtn and vtp 1:1, two tn and two tp copies a cell, 20 of each, as drawn in
+* the gm (tn 32u/24u and tp 12u/12u, two fingers each); their gate capacitance is the load. Drains at 1.1 V, about where the gm's D and G nodes sit. Bench-only devices: m is fine here.
 vldn dln vss dc 1.1
-xldn dln vtn vss vss sg13_hv_nmos w=16u l=12u ng=1 m=20
+xldn dln vtn vss vss sg13_hv_nmos w=32u l=24u ng=2 m=20
 vldp dlp vss dc 1.1
-xldp dlp vtp vdd vdd sg13_hv_pmos w=12u l=12u ng=1 m=20
+xldp dlp vtp vdd vdd sg13_hv_pmos w=12u l=12u ng=2 m=20
 * Wire: vtn and vtp each run about 1 mm across the filter, about 0.2 fF/um: 0.2 pF each.
 xcwn vtn vss cparasitic c=200f
 xcwp vtp vss cparasitic c=200f
 
-* The measured copies, one of each reference device, drains at 1.1 V.
+* The measured copies, one of each gm tune device (tn, tp), drains at 1.1 V.
 vmn dmn vss dc 1.1
-xmn dmn vtn vss vss sg13_hv_nmos w=16u l=12u ng=1 m=1
+xmn dmn vtn vss vss sg13_hv_nmos w=32u l=24u ng=2 m=1
 vmp dmp vss dc 1.1
-xmp dmp vtp vdd vdd sg13_hv_pmos w=12u l=12u ng=1 m=1
+xmp dmp vtp vdd vdd sg13_hv_pmos w=12u l=12u ng=2 m=1
+
+* KLU, as in every bench: the same operating point as ngspice's default solver, much faster on
+* extracted netlists.
+.options klu
 
 .control
 op
@@ -74,11 +78,11 @@ while code < 64
   if $s_code = 63
     let vtn63 = v(vtn)
     let vtp63 = v(vtp)
-    let hrn2 = v(xdut.z2) - @n.xdut.xmn2.nsg13_hv_nmos[vdss]
-    let hrpr = v(vdd) - v(xdut.x) - @n.xdut.xmpr.nsg13_hv_pmos[vdss]
-    let hrcr = v(xdut.x) - v(xdut.a) - @n.xdut.xmcr.nsg13_hv_pmos[vdss]
-    let hrp5 = v(vdd) - v(xdut.x5) - @n.xdut.xmp5.nsg13_hv_pmos[vdss]
-    let hrc5 = v(xdut.x5) - v(xdut.n5) - @n.xdut.xmc5.nsg13_hv_pmos[vdss]
+    let hrn2 = v(xdut.z2)
+    let hrpr = v(vdd) - v(xdut.x)
+    let hrcr = v(xdut.x) - v(xdut.a)
+    let hrp5 = v(vdd) - v(xdut.x5)
+    let hrc5 = v(xdut.x5) - v(xdut.n5)
     let vpin = v(iunit)
     set s_vtn63 = "$&vtn63"
     set s_vtp63 = "$&vtp63"
@@ -137,10 +141,10 @@ echo "mono = $&mono"
 echo "vtn_code63_v = $s_vtn63"
 echo "vtp_code63_v = $s_vtp63"
 echo "v_iunit_v = $s_vpin"
-echo "hr_mn2_v = $s_hrn2"
-echo "hr_mpr_v = $s_hrpr"
-echo "hr_mcr_v = $s_hrcr"
-echo "hr_mp5_v = $s_hrp5"
-echo "hr_mc5_v = $s_hrc5"
+echo "vds_mn2_v = $s_hrn2"
+echo "vds_mpr_v = $s_hrpr"
+echo "vds_mcr_v = $s_hrcr"
+echo "vds_mp5_v = $s_hrp5"
+echo "vds_mc5_v = $s_hrc5"
 .endc
 .end

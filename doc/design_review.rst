@@ -15,7 +15,7 @@ the search for the best code then picks a lower code that puts the -3 dB point b
 the passband peaks near 1.5 MHz while the cutoff, function and stopband rows still pass.
 
 The case held for the plan: no row or bench judged the shape. The design now has its own row
-``shape`` in ``signoff/snelltune.toml``: the tune bench compares, at every corner's best code, |H|
+``shape`` in ``signoff/snelltune.toml``: the tune bench compares, at every corner's best code, ``|H|``
 from 10 kHz to the cutoff with an ideal fifth-order Butterworth of the same cutoff (both normalised
 at 10 kHz) and prints the largest excess as ``peaking_db`` (at most 1 dB) and the largest deviation
 either way as ``shape_err_db``. ``tests/test_measure.py`` shows that a set 1.2 dB peak near 1.5 MHz

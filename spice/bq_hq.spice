@@ -6,17 +6,12 @@ xg3 n1n n1p outp outn cmi2 vtp vtn vfp vfn vbp vcp vcn vdd vss gm
 xcm1 n1p n1n vcm cmo1 vbn vdd vss cmfb
 xcm2 outp outn vcm cmo2 vbn vdd vss cmfb
 * C1: node total 11.82 pF, C2: 4.51 pF (totals in the ratio 21:8, Q = 1.620); MIM = total less the
-* node's gates and wire loads (half of each per-side part); anti-parallel halves.
-xc1a n1p n1n cap_cmim w=60.7u l=60.7u
-xc1b n1n n1p cap_cmim w=60.7u l=60.7u
-xc2a outp outn cap_cmim w=34.3u l=34.3u
-xc2b outn outp cap_cmim w=34.3u l=34.3u
-* estimated wire loads: n1 joins four cells and the C1 pair (about 80 um, 20 fF) plus a 3800 um2
-* bottom plate (about 22 fF); n2 joins three cells and the C2 pair (about 60 um, 15 fF) plus 1400 um2
-xw1p n1p vss cparasitic c=40f
-xw1n n1n vss cparasitic c=40f
-xw2p outp vss cparasitic c=25f
-xw2n outn vss cparasitic c=25f
-xwcm1 cmi1 vss cparasitic c=5f
-xwcm2 cmi2 vss cparasitic c=5f
+* node's gates and wiring (half of each per-side part). Drawn (layout/bq_hq.tcl) as one array of an
+* 11.86u unit, 25 a C1 half and 8 a C2 half, in anti-parallel halves; the unit is set so that the
+* extracted section's f0 matches the first cut's at the same code (bq_hq_ac, tt). The units of one
+* half share one mismatch draw here (m); the extracted netlist has one a unit.
+xc1a n1p n1n cap_cmim w=11.86u l=11.86u m=25
+xc1b n1n n1p cap_cmim w=11.86u l=11.86u m=25
+xc2a outp outn cap_cmim w=11.86u l=11.86u m=8
+xc2b outn outp cap_cmim w=11.86u l=11.86u m=8
 .ends bq_hq

@@ -277,9 +277,9 @@ injected charge small. Off: the branch's nodes rise to vdd and it carries no cur
 Series switch, not a steering pair: no inverter and no dump path (so no current of its own), the bit
 drives the gate directly; the cost is a short re-charge of the branch's drain on turn-on (< 1 us).} 260 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 150 0 0 {name=MN1
-l=12u
-w=16u
-ng=1
+l=24u
+w=32u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -289,9 +289,9 @@ C {lab_pin.sym} 240 150 0 0 {name=l84 lab=vtn}
 C {lab_pin.sym} 280 180 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 280 150 0 1 {name=l86 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 250 0 0 {name=MN2
-l=12u
-w=16u
-ng=1
+l=24u
+w=32u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -315,7 +315,7 @@ C {lab_pin.sym} 520 150 0 1 {name=l94 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 30 0 0 {name=MP6
 l=12u
 w=12u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -372,11 +372,12 @@ C {lab_pin.sym} 920 60 0 1 {name=l111 lab=g2}
 C {lab_pin.sym} 880 30 0 0 {name=l112 lab=a}
 C {lab_pin.sym} 920 0 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 920 30 0 1 {name=l114 lab=vdd}
-T {MN1: the contract's NMOS reference, w=16u l=12u ng=1, diode: vtn carries I_T.
+T {MN1: the contract's NMOS reference, w=32u l=24u ng=2, diode: vtn carries I_T. The gm's tn copies are that device
+(4x the area of 16u/12u, two fingers): 16u/12u ng=1 read them 0 to +4.6 % off (finger width, L; doc/interfaces.md).
 MN2: 1:1 copy of MN1 (same w, l, ng) sinking I_T from MP6, the contract's PMOS reference
-(w=12u l=12u ng=1, diode: vtp carries I_T). At 0.5 uA the l=12u NMOS moves ~0.9 %/V with V_DS, and
+(w=12u l=12u ng=2, two fingers as the gm's tp copies; diode: vtp carries I_T). At 0.5 uA the NMOS moves up to ~0.9 %/V with V_DS, and
 vtp sits 1.8 V above vtn at code 1, so MCN2 cascodes MN2 and holds its drain z2 at vtn:
-MCN2 w=16u l=2u (Vov ~0.23 V at 31.5 uA), gate g2 = z3 + V_GS(MCN3), where MN3 (w=4u l=12u, 1/4 of MN1,
+MCN2 w=16u l=2u (Vov ~0.23 V at 31.5 uA), gate g2 = z3 + V_GS(MCN3), where MN3 (w=4u l=12u, W/L 1/4 of MN1's,
 diode) and MCN3 (w=4u l=2u, 1/4 of MCN2) carry I_T/4 from MP7 (w=3u l=12u, 1/4 of MP6): same current
 densities, so z3 = vtn and z2 = z3. Cost: I_T/4 (<= 8 uA). At high codes vtp drops below vtn + Vdsat
 (ss_cold, code 63: vtp ~0.8 V); MCN2 then leaves saturation and MN2 sits at V_DS ~ vtp, still saturated.

@@ -1,0 +1,171 @@
+bq_hq_ac: the high-Q biquad alone - f0 and Q at its best code
+* Cell bench of bq_hq. Cells: bq_hq, bias, tdac (and gm, cmfb in the load). Outside world only: the
+* supply, the 10 uA reference through 100 Mohm, the code pins through 1 kohm from static levels, the
+* input through a 1 kohm differential source (500 ohm a leg) at vdd/2. The load is the section
+* that follows bq_hq in the filter (spice/lpf5.spice): bq_lq, its CM loops closed, 2 pF a side on
+* its outputs. The CM loops of bq_hq are closed too (cmo1 to cmi1, cmo2 to cmi2).
+* H = v(outp,outn)/v(inp,inn). f0 is where the phase of H is 90 degrees behind its value at 1 kHz,
+* Q = |H(f0)|/|H(1 kHz)| (both exact for a second-order low-pass). The best code is the one whose
+* f0 lies nearest 2.0 MHz: codes 0 and 63, then bisection (f0 rises with the code). Each probe
+* prints a "probe:" line; the figures are code_best, f0_mhz and q at the best code, and f0 at
+* codes 0 and 63. The section is read by its ports only, so the bench runs on the extracted netlist.
+.include spice/bq_lq.spice
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+riref vdd iref 100meg
+xbias iref iunit vfp vfn vbp vcp vcn vbn vcm vdd 0 bias
+xdac d5 d4 d3 d2 d1 d0 iunit vtp vtn vdd 0 tdac
+vb5 b5 0 0
+vb4 b4 0 0
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+rb5 b5 d5 1k
+rb4 b4 d4 1k
+rb3 b3 d3 1k
+rb2 b2 d2 1k
+rb1 b1 d1 1k
+rb0 b0 d0 1k
+
+vicm icm 0 {vdd/2}
+vin vin 0 dc 0 ac 1
+ep sp icm vin 0 0.5
+en sn icm vin 0 -0.5
+rsp sp inp 500
+rsn sn inn 500
+
+xdut inp inn outp outn c1 c1 c2 c2 vtp vtn vfp vfn vbp vcp vcn vbn vcm vdd 0 bq_hq
+xnext outp outn op2 on2 c3 c3 c4 c4 vtp vtn vfp vfn vbp vcp vcn vbn vcm vdd 0 bq_lq
+cl1 op2 0 2p
+cl2 on2 0 2p
+.options klu method=gear reltol=1e-4
+
+.control
+save v(inp) v(inn) v(outp) v(outn)
+setplot const
+let vsup = @vdd[dc]
+let target = 2.0e6
+let lo = 0
+let hi = 63
+let code = 0
+let n = 0
+let done = 0
+let fnow = 0
+let qnow = 0
+let flo = 0
+let fhi = 0
+let qlo = 0
+let qhi = 0
+let f0_code0 = 0
+let f0_code63 = 0
+let best = 0
+let f0_best = 0
+let q_best = 0
+while done = 0
+  * the code's bits onto the pins
+  let c = code
+  let k5 = floor(c/32)
+  let c = c - 32*k5
+  let k4 = floor(c/16)
+  let c = c - 16*k4
+  let k3 = floor(c/8)
+  let c = c - 8*k3
+  let k2 = floor(c/4)
+  let c = c - 4*k2
+  let k1 = floor(c/2)
+  let k0 = c - 2*k1
+  let x5 = k5*vsup
+  let x4 = k4*vsup
+  let x3 = k3*vsup
+  let x2 = k2*vsup
+  let x1 = k1*vsup
+  let x0 = k0*vsup
+  alter vb5 dc = $&x5
+  alter vb4 dc = $&x4
+  alter vb3 dc = $&x3
+  alter vb2 dc = $&x2
+  alter vb1 dc = $&x1
+  alter vb0 dc = $&x0
+  ac dec 200 1k 20meg
+  let h = (v(outp) - v(outn))/(v(inp) - v(inn))
+  let ph = 180/pi*cph(h)
+  let phr = ph - ph[0]
+  let mh = mag(h)
+  let mr = mh/mh[0]
+  meas ac fx when phr=-90 cross=1
+  meas ac qx find mr at=fx
+  let const.fnow = fx
+  let const.qnow = qx
+  destroy $curplot
+  setplot const
+  echo "probe: code $&code f0 $&fnow q $&qnow"
+  if n = 0
+    let f0_code0 = fnow
+    let flo = fnow
+    let qlo = qnow
+    let code = 63
+  else
+    if n = 1
+      let f0_code63 = fnow
+      let fhi = fnow
+      let qhi = qnow
+      if f0_code0 >= target
+        let hi = 0
+        let done = 1
+      end
+      if f0_code63 < target
+        let lo = 63
+        let done = 1
+      end
+    else
+      if fnow >= target
+        let hi = code
+        let fhi = fnow
+        let qhi = qnow
+      else
+        let lo = code
+        let flo = fnow
+        let qlo = qnow
+      end
+    end
+    if done = 0
+      if hi - lo > 1
+        let code = floor((lo + hi)/2)
+      else
+        let done = 1
+      end
+    end
+  end
+  let n = n + 1
+end
+* the nearer of the two codes around the target (or the end of the range that it lies beyond)
+let best = hi
+let f0_best = fhi
+let q_best = qhi
+if target - flo < fhi - target
+  let best = lo
+  let f0_best = flo
+  let q_best = qlo
+end
+if f0_code0 >= target
+  let best = 0
+  let f0_best = f0_code0
+  let q_best = qlo
+end
+if f0_code63 < target
+  let best = 63
+  let f0_best = f0_code63
+  let q_best = qhi
+end
+let f0_mhz = f0_best/1e6
+let f0_code0_mhz = f0_code0/1e6
+let f0_code63_mhz = f0_code63/1e6
+echo "code_best = $&best"
+echo "f0_mhz = $&f0_mhz"
+echo "q = $&q_best"
+echo "f0_code0_mhz = $&f0_code0_mhz"
+echo "f0_code63_mhz = $&f0_code63_mhz"
+.endc
+.end

@@ -72,3 +72,89 @@ Short notes, newest block last. "Run" names the bench, corner and netlist (schem
   gmin stepping). At code 0 and -40 C the tune currents are zero and a_i is about 0.13, so the output
   devices and the tdac's diodes carry almost no current. The results there look sound (outputs at
   vcm, CM error 0.6 mV), but the signoff run notes it.
+
+## The offset redesign (three attempts; the row stays unmet)
+
+The offset row asks for 8 mV sigma (offset bench, tt, 30 samples). The first cut read 21.1 mV. Its
+split by device group (`make offset-split`: the offset bench at tt, code 27, 30 samples, schematic,
+mismatch on in one group at a time; sigma in mV): mirror group M3/M7/M7' 12.40, PMOS output mirrors
+5.88, tune devices 4.19, input pair 3.37, CM source and trim 1.93, split tails 1.11, R_S and R_T
+0.37, cascodes 0.05; cmfb, bias and tdac, MIMs 0 (every sample equal). The groups outside the mirror
+come to 8.7 mV by themselves (RSS), so no single lever reaches the row; the mirror group is held by
+the integrator's 2 MHz phase (rows `integrator_phase`, `shape`). Each attempt below is a whole
+design, run on the gm_cell bench at every corner before the filter benches.
+
+- **Wire loads first** (first cut plus the estimated cap_cpara on D, G, y, the sources and the
+  outputs; gm_cell, schematic): phase at 2 MHz -0.50° tt, +1.27° ss_cold, -1.58° ff_hot: ff_hot
+  out of ±1.5°. Without C_C the lag is flat over the corners (-2.44°, -2.50°, -2.46°), while C_C
+  across R_S leads as R_S²·C_C/R_S' (×1.91 at ss_cold, ×0.46 at ff_hot against tt): no value of
+  C_C across R_S holds ±1.5° at all three corners.
+- **Attempt 1: area wherever a node can take it** (input pair 112u/0.7u ng=16, PMOS output mirrors
+  6u/2u, tn and fn 32u/24u, CM source 8u/6u, trim 3u/3u, with the wire loads). Offset 15.1 mV (tt,
+  30 samples, schematic). Phase -1.52° tt, +0.46° ss_cold, -2.83° ff_hot (gm_cell, schematic); the
+  lag without C_C grew to 3.6 to 3.8° (the input pair at twice the width costs about 0.3°, the PMOS
+  mirror at 6u/2u 0.5 to 0.65°, most at ff_hot) and no C_C fits it. Spread, noise and power were
+  not run: the phase rows fail at two corners. Cause: every femtofarad on D, G and y is lag that C_C
+  must cancel, and C_C's lead does not follow the corners.
+- **Attempt 2: cross-coupled feed-forward capacitors C_X** (inn to D_p, inp to D_n, 0.18 pF each,
+  on attempt 1), meant as a lead of time constant C_X·R_S'/2 that follows the mirror's lag. Reviewed
+  first (doc/design_review.rst, "Review of the offset redesign of the gm cell"). Phase -1.93° tt,
+  +0.49° ss_cold, -3.52° ff_hot (gm_cell, schematic): a lag, not a lead, because D swings by -0.61
+  of the input (gm3·R_S'/2 = 0.82 < 1), so C_X pulls D the wrong way. Offset, spread, noise and
+  power were not run on transistors; the review estimates 8.8 to 10.8 mV even if the phase could be
+  held. C_X was dropped.
+- **Attempt 3, the design kept: C_C as two cross-coupled halves, tn and the CM source at four times
+  the area** (CCp from sp to inn, CCn from sn to inp, bottom plate on the input; tn 32u/24u, MCS
+  8u/6u; wire loads). The current that a half injects splits between the two sources in the ratio
+  of R_S to R_S', so its lead goes as R_S·C_C (×1.71 at ss_cold, ×0.54 at ff_hot) and fits the flat
+  lag. Phase -0.30° tt, +1.28° ss_cold, -1.35° ff_hot (gm_cell, schematic, C_C 15.2u); on the
+  extracted gm, C_C re-set to 15.5u: -0.27° tt, +1.46° ss_cold, -1.44° ff_hot. Offset 13.7 mV (tt,
+  30 samples, schematic gm, extracted cmfb); its split (schematic cmfb) 19.8 mV against the first
+  cut's 21.1 under the same draw: mirror group 12.30, PMOS mirrors 5.84, tune 3.80, input pair 3.37,
+  CM 1.83, tails 1.11, resistors 0.58, cascodes 0.05. Most of the gap between 13.7 and 19.8 mV is the
+  draw (the extracted cmfb numbers its devices otherwise), not the design: attempt 3 is about 6 %
+  better than the first cut. Spread 1.07 % (spread bench, tt, 30 samples), noise 0.309 mV tt, 0.402
+  ss_cold, 0.245 ff_hot (noise bench), power 5.60 mW (power bench, tt), all schematic gm.
+
+Why 8 mV is out of reach for this cell: the mirror group must fall from 12.3 to about 5 mV (6 to 12
+times its area), which adds 4 to 8° of lag at 2 MHz against a window of ±1.5° that the phase rows
+hold and that attempt 3 already uses to within 0.05°; the groups outside the mirror stay near 8 mV
+by themselves; the levers that cost no lag (overdrive, I_B·R_S') give about ×0.6 together and are
+bound by the ranges, headroom at 3.0 V and THD at ff_hot (design review, case 3). The row stays on
+signoff/pending with the best figure and these attempts; the decision on it is the specification
+owner's.
+
+## Drawn cells
+
+- **cmfb: dummies on node x cost 10° of replica margin** (cmfb_cell, extracted, tt). Cause: the
+  dummy fingers' gates and junctions on the high-impedance node x. Fix: dummies on the tail net;
+  59.5° at tt.
+- **Benches probing devices failed on extracted cells.** Cause: the extracted netlist numbers its
+  devices anew, so `@m...` probes miss. Fix: the benches probe nets (currents through the bench's
+  own supplies); gm_cell's device probes were dropped.
+- **Magic's via2 in the wrong units** (cmfb.tcl): a via drawn 100 times too small. Fix: sizes in
+  microns through the script's own rect procedure.
+- **gm LVS refused the estimated wire loads.** Cause: signoff's LVS fails ideal elements, and
+  cparasitic is one. Fix: a drawn cell's wire loads leave its schematic (its extraction gives them).
+- **gm: three drain fingers of M1p floated** (LVS). Cause: strips of the generator's fingers not
+  tied on Metal2. Fix: every drain strip joined on its track.
+- **gm: C_C's top plate open** (LVS). Cause: via5 under 0.62 um. Fix: via5 at the kit's size.
+- **gm: the side n-well reached vdd only through the well** (LVS: a source fed only through a well is
+  open). Fix: an ntap on vdd in each well.
+- **gm: 70 M2.d and 27 M3.d errors** (DRC). Cause: contacts grown to the minimum area, and 0.4 um
+  Metal3 squares. Fix: landing pads sized to the rule.
+- **gm: NW.f1 and NW.e1** (DRC). Cause: an NMOS row under 1 um from the PMOS well. Fix: the row
+  moved out.
+- **gm: ff_hot phase -1.69° on the first floorplan** (gm_cell, extracted). Cause: long output
+  wiring (25 fF a side). Fix: the outputs' devices on their own side and shorter trunks (11 fF);
+  -1.49°, then C_C 15.5u for -1.44°.
+- **gm extracted: Gm non-monotonic at one code at ss_cold** (gm_cell, extracted gm: codes_ok 63).
+  Cause: the tune copies drawn as two fingers against single-finger references in bias and tdac (a
+  systematic +0.7 % in tp and fp, -1.8 % in fn, -1.0 % in tn). Fix: the references as two fingers.
+- **gm extracted: output resistance 247 Mohm against 307 on the schematic** (gm_cell, tt). Noted;
+  gm_rout stays above its use in the filter (pass gain, filter bench).
+- **tune at ss_cold timed out with every cell extracted** (tune bench, ss_cold, extracted gm, cmfb,
+  bq_hq, bias and tdac: signoff's 30-minute limit after code 38). Cause: each operating point took
+  80 s with ngspice's default solver (SPARSE 1.3), with dynamic gmin stepping. Fix: `.options klu`
+  in every bench but noise (KLU breaks .noise): one op of the same deck 6 s; the op agrees to 1 uV
+  on every node and the AC response to 1e-4 dB (scratch run of the tune deck, ss_cold, code 0).

@@ -9,10 +9,10 @@ at the same l. Ports are in the order of the architecture.
 |---|---|---|---|---|
 | iref | bench | 10 uA into the `bias` pin (sinks to a diode in bias) | — | 10 uA |
 | iunit | bias | current that `bias` sinks out of the `tdac` pin | tdac's own input diode | 5 uA |
-| vtn | tdac | NMOS gate, source at vss | sg13_hv_nmos w=16u l=12u | I_T = code x 0.5 uA |
-| vtp | tdac | PMOS gate, source at vdd | sg13_hv_pmos w=12u l=12u | I_T = code x 0.5 uA |
-| vfn | bias | NMOS gate, source at vss | sg13_hv_nmos w=16u l=12u | I_T0 = 14 uA (28 LSB) |
-| vfp | bias | PMOS gate, source at vdd | sg13_hv_pmos w=12u l=12u | I_T0 = 14 uA |
+| vtn | tdac | NMOS gate, source at vss | sg13_hv_nmos w=32u l=24u ng=2 (tdac MN1; the gm's tn is this device) | I_T = code x 0.5 uA |
+| vtp | tdac | PMOS gate, source at vdd | sg13_hv_pmos w=12u l=12u ng=2 (tdac MP6) | I_T = code x 0.5 uA |
+| vfn | bias | NMOS gate, source at vss | sg13_hv_nmos w=16u l=12u ng=2 (bias MDFN) | I_T0 = 14 uA (28 LSB) |
+| vfp | bias | PMOS gate, source at vdd | sg13_hv_pmos w=12u l=12u ng=2 (bias MDFP) | I_T0 = 14 uA |
 | vbn | bias | NMOS gate, source at vss | sg13_hv_nmos w=4u l=4u | 5 uA |
 | vbp | bias | PMOS gate, source at vdd: the gm tails (24u/3u, 15 uA) and CM sources (4u/3u, 2.5 uA) | sg13_hv_pmos w=8u l=3u | 5 uA |
 | vcp | bias | PMOS cascode gate: the gm's output-mirror cascodes (12u/1u) and CM-source cascodes (2u/1u) | sg13_hv_pmos w=4u l=1u on a 20u/1u diode from vdd | 5 uA |
@@ -22,6 +22,13 @@ at the same l. Ports are in the order of the architecture.
 
 Tuning: I_LSB = 0.5 uA, I_T = code x I_LSB (0 to 31.5 uA), I_T0 = 28 x I_LSB = 14 uA, so the
 mirror is balanced (a_i = 1) near code 28 at the typical corner.
+
+The four tune references are drawn as the gm's copies are, two fingers of the same W and L: the
+copy error is then the V_DS difference alone (0.5 % or less over codes and corners: the tdac_cell
+bench with its measured copies and loads of the gm's size, schematic and extracted,
+tt/ss_cold/ff_hot). With one-finger references the gm's copies read +0.3 to +0.8 % (tp, fp),
+-1.1 to -1.9 % (fn) and 0 to +4.6 % (tn, then 16u/12u against 32u/24u) against them (finger width
+and L; a reference diode and a copy at 0.5, 14 and 31.5 uA, drain at 1.1 V, the three corners).
 
 Sign of the transconductor: `gm` is inverting. With vd = v(inp) - v(inn), the current into the
 node on `outp` is -Gm·vd and the current into the node on `outn` is +Gm·vd, with Gm = 2·a_i/R_S'
