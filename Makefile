@@ -19,9 +19,9 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 # The drawn cells (Magic, batch), into build/layout/.
 include layout/layout.mk
 
-# The Python packages that the measurement code and its tests import.
+# The Python packages that the measurement code, the layout scripts and their tests import.
 deps:
-	$(PY) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+	$(PY) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib klayout
 
 clean:
 	rm -rf build
@@ -45,7 +45,7 @@ test: deps netlists layout
 # thread a run). Each run's console log is build/crossings/BENCH.CROSSING.out, its folder
 # build/crossings/BENCH.CROSSING/; benches/crossings.py then writes the summary doc/crossings.md.
 CROSS_CORNERS := ss_cold_3v6 ff_hot_3v0 ss_rc_bcs ff_rc_wcs
-CROSS_BENCHES := tune gm_cell cmfb_cell tdac_cell
+CROSS_BENCHES := tune gm_cell cmfb_cell tdac_cell bq_hq_ac
 CROSS_JOBS    ?= $(shell nproc)
 CROSS_RUNS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b).$(c).out))
 

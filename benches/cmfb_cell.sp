@@ -17,7 +17,7 @@
 * either rail.
 .param ntrim=3 cnode=0.14p rnode=1e12 vic=0
 .csparam vdd={vdd}
-.options klu method=gear reltol=1e-4
+.options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
 * ammeter of the cell's supply
@@ -184,7 +184,8 @@ echo "worst pm case: $pmcase"
 echo "f_unity_mhz = $fumax"
 echo "dc_gain_db = $dcmin"
 
-* ---- recovery from a node pair at either rail (ntrim 1, 2.5 pF: the slowest) ----
+* ---- recovery from a node pair at either rail (ntrim 1, 2.5 pF: the slowest), to within 20 mV
+* of its settled CM level (the static CM error, about 20 mV, is not counted) ----
 foreach vv 0 $&vdd
   alterparam ntrim = 1
   alterparam cnode = 2.44p
@@ -192,9 +193,10 @@ foreach vv 0 $&vdd
   alterparam vic = $vv
   reset
   tran 5n 10u
-  let cme = abs((v(vp)+v(vn))/2 - v(vcm))
+  let cm = (v(vp)+v(vn))/2 - v(vcm)
   let tt = time
   let nt = length(tt)
+  let cme = abs(cm - cm[nt-1])
   let k = nt - 1
   while k > 0
     if cme[k] > 0.02

@@ -60,10 +60,6 @@ xnext np nn onp onn cmc vtp vtn vfp vfn vbp vcp vcn vdd vss gm
 vonp onp vhold 0
 vonn onn vhold 0
 
-* KLU, as in every bench: the same operating point as ngspice's default solver, much faster on
-* extracted netlists.
-.options klu
-
 .control
 set gmtarget = 92e-6
 * result vectors live in the const plot (each analysis plot is destroyed after use)

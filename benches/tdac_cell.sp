@@ -47,10 +47,6 @@ xmn dmn vtn vss vss sg13_hv_nmos w=32u l=24u ng=2 m=1
 vmp dmp vss dc 1.1
 xmp dmp vtp vdd vdd sg13_hv_pmos w=12u l=12u ng=2 m=1
 
-* KLU, as in every bench: the same operating point as ngspice's default solver, much faster on
-* extracted netlists.
-.options klu
-
 .control
 op
 let hi = v(vdd)

@@ -328,3 +328,44 @@ and phase at every corner; the input pair's group in the split run.
 - Common-centroid mirrors at four times the area lengthen D and G; the wire-load estimate of item 4
   should come from the array's routing, and the gm_cell phase bench runs on the extracted cell once
   bq_hq is drawn.
+What the design does about the review of the first cut (R10 to R14)
+===================================================================
+
+The review of the first cut raised five findings on the offset row and its limits, named R10 to
+R14. What the design does about each, and the run that shows it (``doc/review.md`` has the table and
+the offset split; ``doc/failures.md`` the three attempts):
+
+R10, the terms outside the mirror group already reach 8 mV
+   The offset was split by device group before any change (``make offset-split``: the offset bench
+   at tt, 30 samples, schematic, mismatch on in one group at a time). Outside the mirror group the
+   groups come to 8.7 mV together (PMOS output mirrors 5.84, tune devices 3.80, input pair 3.37, CM
+   source and trim 1.83, tails 1.11, resistors 0.58 mV), so the finding holds as measured. The
+   offset table in ``doc/review.md`` was rewritten from the split with both sides, the half weight of
+   each single-output device, the CM rows and the kit's sigma(V_T), and each group has a budget for
+   6 mV with what meeting it would cost.
+
+R11, the 2 MHz phase window is almost used up
+   Estimated wire loads were put on D, G, y, the sources and the outputs first: they took ff_hot out
+   of the window (-1.58 deg) and showed that C_C across R_S cannot fit the flat lag at any value.
+   C_C became two cross-coupled halves (each from one input to the other side's source node), whose
+   lead goes as R_S·C_C and follows the corners closely enough: on the extracted gm (drawn, wire
+   loads from the layout) the phase reads -0.27 deg tt, +1.46 deg ss_cold, -1.44 deg ff_hot
+   (gm_cell bench), with C_C re-set to 15.5u x 15.5u on the extracted cell. The window is used to
+   within 0.04 to 0.06 deg at both ends, so no area can be added to the mirror group.
+
+R12, lower gm3 at the same I_B costs range or headroom
+   Not used as a lever. The crossings (``doc/crossings.md``, ``make crossings``) hold ff_hot's range
+   and ss_cold's headroom at 3.0 V and 3.6 V for the design as it stands.
+
+R13, scaling and tune current cannot reach 8 mV alone
+   Not taken: the whole cell at k = 2.26 would take the offset by 1/1.5 at most, and the tune-current
+   lever trades the mirror group against the tune devices. With the three attempts (area where the
+   nodes can take it; cross-coupled feed-forward capacitors; the cross-coupled C_C with tn and the CM
+   source at four times the area) the row stays unmet: best figure 17.4 mV sigma (offset bench, tt,
+   300 samples, extracted gm and cmfb). It stays on ``signoff/pending`` as out of reach.
+
+R14, node capacitance read from the netlist misses gates and junctions
+   The integrating MIMs were set from the measured responses of each section's own nodes, and
+   bq_hq's unit MIM again from its extracted nodes (unit 11.86u: f0 2.006 MHz at code 28 against
+   2.009 MHz on the schematic, bq_hq_ac bench, tt). The model that must take the node totals from
+   an AC simulation comes next, with its rows model_cutoff and model_noise.

@@ -7,7 +7,8 @@ sub-GHz receiver. Its ten transconductors are one cell, tuned through an unbalan
 from a 10 uA reference, so the code moves the cutoff from about 0.8 to 3.5 MHz at typical. The
 sections run single pole, then the Q 1.62 biquad, then the Q 0.62 biquad, with floating cap_cmim
 integrating capacitors and one differential-difference CM feedback amplifier per integrator node.
-This is the first cut: the whole filter on transistors, at the schematic level.
+The whole filter runs on transistors, with the leaf cells and the high-Q biquad drawn and simulated
+from their extracted layouts.
 
 ## Block diagram
 
@@ -29,73 +30,119 @@ bench only) and `snelltune` (the IP, loops closed). The bus contract between the
 
 ## Results
 
-From `signoff run signoff/snelltune.toml` on the schematic netlists (leaf cells from xschem, with
-junction areas and estimated wire loads), each row at its best code at the corners of the locked
-limits: tt (3.3 V, 27 C), ss_cold (ss, rhigh and MIM wcs, 3.0 V, -40 C), ff_hot (ff, bcs, 3.6 V,
-85 C). "Worst" is the worst corner's figure. Mismatch rows: 30 fixed-seed samples at tt, code 27.
+From `signoff run signoff/snelltune.toml` with every leaf cell and bq_hq drawn and simulated from
+its extracted layout (gm, cmfb, bias, tdac and bq_hq; lp1 and bq_lq are SPICE levels made of the
+extracted gm and cmfb), each row at its best code at the corners of the locked limits: tt (3.3 V,
+27 C), ss_cold (ss, rhigh and MIM wcs, 3.0 V, -40 C), ff_hot (ff, bcs, 3.6 V, 85 C). "Worst" is the
+worst corner's figure. Mismatch rows: 30 fixed-seed samples at tt, code 27. Best codes: 27 at tt,
+37 at ss_cold, 7 at ff_hot (tune bench).
 
 | Row | Limit | Typical (tt) | Worst (corner) | Status | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| cutoff, MHz | 1.94 to 2.06 | 2.013 | 1.986 (ff_hot) | met | tune | schematic |
-| thd, dBc | ≤ -40 | -52.7 | -45.0 (ff_hot) | met | thd | schematic |
-| noise, mV | ≤ 0.8 | 0.307 | 0.399 (ss_cold) | met | noise | schematic |
-| offset sigma, mV | ≤ 8 | 21.1 | (tt only) | **pending** | offset | schematic |
-| cutoff_spread, sigma/mean | ≤ 0.015 | 0.0117 | (tt only) | met | spread | schematic |
-| cmfb_pm, deg | ≥ 55 | 63.2 | 61.7 (ff_hot) | met | cmloop | schematic |
-| power, mW | ≤ 12 | 5.74 | (tt only) | met | power | schematic |
-| function_tt, dB | -1 to 1 | -0.03 | (tt only) | met | filter | schematic |
-| function, dB | ≥ 40 | 48.1 | 45.5 (ss_cold) | met | filter | schematic |
-| startup, us | ≤ 20 | 1.24 | 1.49 (ff_hot) | met | startup | schematic |
+| cutoff, MHz | 1.94 to 2.06 | 2.008 | 1.980 (ss_cold) | met | tune | extracted |
+| thd, dBc | ≤ -40 | -52.9 | -45.2 (ff_hot) | met | thd | extracted |
+| noise, mV | ≤ 0.8 | 0.310 | 0.410 (ss_cold) | met | noise | extracted |
+| offset sigma, mV | ≤ 8 | 17.2 (17.4 over 300 samples) | (tt only) | **missed: out of reach, pending** | offset | extracted |
+| cutoff_spread, sigma/mean | ≤ 0.015 | 0.0114 | (tt only) | met | spread | extracted |
+| cmfb_pm, deg | ≥ 55 | 56.9 | 56.1 (ff_hot) | met | cmloop | extracted |
+| power, mW | ≤ 12 | 5.74 | (tt only) | met | power | extracted |
+| function_tt, dB | -1 to 1 | -0.03 | (tt only) | met | filter | extracted |
+| function, dB | ≥ 40 | 48.5 | 46.5 (ss_cold) | met | filter | extracted |
+| startup, us | ≤ 20 | 1.62 | 1.96 (ff_hot) | met | startup | extracted |
 | model_cutoff, % | ≤ 3 | — | — | **pending** (model not built) | model | — |
 | model_noise, % | ≤ 20 | — | — | **pending** (model not built) | model | — |
-| range_low (stretch), MHz | ≤ 1.0 | 0.845 | (tt only) | met | tune | schematic |
-| range_high (stretch), MHz | ≥ 3.5 | 3.499 | (tt only) | missed (stretch, gates nothing) | tune | schematic |
-| stopband (stretch), dB | ≥ 44 | 47.7 | 45.2 (ss_cold) | met | tune | schematic |
-| shape (project), dB | ≤ 1 | 0.23 | 0.63 (ff_hot) | met | tune | schematic |
-| integrator_phase (project), deg | -1.5 to 1.5 | -0.38 | -1.47 (ff_hot) | met | gm_cell | schematic |
-| cmfb_replica_pm (project), deg | ≥ 55 | 61.1 | 59.9 (ss_cold) | met | cmfb_cell | schematic |
-| tdac_monotonic (project) | 1 | 1 | 1 | met | tdac_cell | schematic |
-| tdac_error (project), % | ≤ 1 | 0.63 | 0.72 (ff_hot) | met | tdac_cell | schematic |
+| range_low (stretch), MHz | ≤ 1.0 | 0.850 | (tt only) | met | tune | extracted |
+| range_high (stretch), MHz | ≥ 3.5 | 3.394 | (tt only) | missed (stretch, gates nothing) | tune | extracted |
+| stopband (stretch), dB | ≥ 44 | 48.1 | 46.1 (ss_cold) | met | tune | extracted |
+| shape (project), dB | ≤ 1 | 0.29 | 0.76 (ff_hot) | met | tune | extracted |
+| integrator_phase (project), deg | -1.5 to 1.5 | -0.29 | -1.46 (ff_hot); +1.42 at ss_cold | met | gm_cell | extracted |
+| cmfb_replica_pm (project), deg | ≥ 55 | 58.2 | 56.6 (ss_cold) | met | cmfb_cell | extracted |
+| tdac_monotonic (project) | 1 | 1 | 1 | met | tdac_cell | extracted |
+| tdac_error (project), % | ≤ 1 | 0.43 | 0.48 (ff_hot) | met | tdac_cell | extracted |
 
-The CM loops' margins at codes 0 and 63 (pm_edge_deg, printed, no row): 63.2 / 63.9° at tt, 64.4 /
-65.4° at ss_cold, 61.7 / 62.3° at ff_hot. Best codes: 27 at tt, 37 at ss_cold, 7 at ff_hot. The
-mismatch rows hang on a 30-sample sigma, itself uncertain by about ±13 %: the same schematic before
-the bias cascodes MUC and MFPC were added (which changes every later device's draw) read 14.7 mV and
-1.62 %. Figures from `.ci/run` on a clean clone (its signoff run, whole).
+The drawn cells' own configurations, each with one row on its cell (extracted, with the drawn cells
+that its bench needs around it), DRC zero and an LVS match:
 
-Everything not met or not built yet is in `signoff/pending`, which CI prints: the offset row, the
-model and its two rows, the datasheet, the drawn bq_hq, and the three planted faults.
-The review of the plan's findings and what the design does about them is `doc/review.md` (with the
-offset table and the noise contributions); design failures met on the way are `doc/failures.md`.
+| Configuration | Row | Limit | tt | ss_cold | ff_hot | Area |
+|---|---|---|---|---|---|---|
+| signoff/gm.toml | gm_integrator_phase, deg | -1.5 to 1.5 | -0.29 | +1.42 | -1.46 | 11,904 um² |
+| signoff/cmfb.toml | cmfb_replica_pm, deg | ≥ 55 | 58.2 | 56.6 | 59.3 | 854 um² |
+| signoff/bq_hq.toml | bq_hq_f0, MHz | 1.94 to 2.06 | 2.006 | 2.019 | 2.009 | 0.109 mm² |
+| signoff/bq_hq.toml | bq_hq_q | 1.327 to 1.909 | 1.690 | 1.510 | 1.840 | |
+
+bias (9,602 um²) and tdac (25,810 um²) are drawn too and checked inside those configurations.
+The CM loops' margins at codes 0 and 63 (pm_edge_deg, printed, no row) are 56.4° and 57.5° at tt,
+the worst loop bq_lq's n1. The mismatch rows hang on a 30-sample sigma, itself uncertain by about
+±13 %: the offset over 300 samples (offset bench, tt, code 26, extracted gm and cmfb, schematic
+bias and tdac) reads 17.4 mV. Figures from a `signoff run` of each configuration in the working tree
+of the same design; three from `signoff sim` runs of the same tree after bench changes that came
+out of that run: the noise at ss_cold (the noise bench's code search moved to KLU), the offset and
+spread at the fixed code 27 (the typical best code with every cell drawn; it was 26), and gm_cell at
+every corner (back on the default solver).
+
+The crossings of the specification's ranges (ss at -40 C and 3.6 V; ff at 85 C and 3.0 V; ss
+transistors with bcs rhigh and MIM, ff transistors with wcs rhigh and MIM, both at 27 C and 3.3 V)
+are run outside CI by `make crossings`: every row met there, and no run needed ngspice's transient
+fallback for its operating point (`doc/crossings.md`).
+
+Everything not met or not built yet is in `signoff/pending`, which CI prints: the offset row (out
+of reach after three recorded attempts, `doc/failures.md`), the model and its two rows, the
+model-moving fault and the datasheet. The review of the plan's findings (R1 to R14) and what the
+design does about them is `doc/review.md` (with the offset split and its budget, and the noise
+contributions); design failures met on the way are `doc/failures.md`.
+
+## Layout
+
+![bq_hq](doc/bq_hq_layout.png)
+
+`bq_hq` (289.9 × 374.6 um): four gm cells (each 103.8 × 114.8 um: the input pair, the mirror group
+and the tune devices common-centroid, dummies at every row end) and two cmfb at the top, C1 and C2
+below as one array of an 11.86 um unit cap_cmim, 25 + 25 units for C1's anti-parallel halves and 8 +
+8 for C2's, common-centroid, in a ring of dummy units. Drawn by `layout/bq_hq.tcl` (Magic, batch,
+the kit's device generators; `make layout`), as are `gm.tcl`, `cmfb.tcl`, `bias.tcl` and
+`tdac.tcl`. `layout/rules.py` measures two of the kit's rules on every drawn cell as well (LU.b,
+wide-metal spacing). The picture of one gm cell is `doc/gm_layout.png`.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the project's machines (`signoff
-help`). Only its last line `SIGNOFF PASS` is signed off; this first cut ends `SIGNOFF OPEN`, with
-what is open listed in `signoff/pending`. The configuration is `signoff/snelltune.toml`; it
-includes `signoff/snelltune.limits.toml`, an equal copy of the specification's locked rows.
+help`). Only its last line `SIGNOFF PASS` is signed off. Four configurations: `signoff/snelltune.toml`
+(kind models: the whole filter, every locked row; it includes `signoff/snelltune.limits.toml`, an
+equal copy of the specification's locked rows, and plants the circuit fault
+`tests/faults/gm_no_cc.patch`), and one of kind analog for each drawn cell with its own row:
+`signoff/gm.toml`, `signoff/cmfb.toml` and `signoff/bq_hq.toml` (which plants the layout fault
+`tests/faults/bq_hq_cap_swap.patch`). snelltune ends `SIGNOFF OPEN`, with what is open listed in
+`signoff/pending`; the three cell configurations end `SIGNOFF PASS`.
 
 ## Use
 
-On a fresh machine of the project's kind (ngspice, xschem, signoff and the IHP kit under
-$PDK_ROOT installed), from the repository's root:
+On a fresh machine of the project's kind (ngspice, xschem, Magic, KLayout, signoff and the IHP kit
+under $PDK_ROOT installed), from the repository's root:
 
 ```
-make tune    # the main job: the filter at tt, its AC response and best code
-make test    # the tests: pytest, then signoff run, whole
+make tune          # the main job: the filter at tt, its AC response and best code
+make test          # the tests: pytest, the layout rules, then signoff run on every configuration
+make layout        # the drawn cells into build/layout/ (also part of tune and test)
+make crossings     # outside CI: every block's bench and the tune bench at the four crossings
+make offset-split  # outside CI: the offset bench with mismatch on one device group at a time
 ```
 
-Both first install the Python packages that the code imports (numpy, scipy, pytest, matplotlib)
-and build the leaf netlists from the schematics. `make tune` prints the best code, its cutoff, the range and the passband shape; the AC records are
-in `build/signoff/snelltune.sim.tune/spec/tune/tt/`. `make test` is the command that CI (`.ci/run`)
+`make tune` and `make test` first install the Python packages that the code imports (numpy, scipy,
+pytest, matplotlib), build the leaf netlists from the schematics and draw the layouts. `make tune`
+prints the best code, its cutoff, the range and the passband shape; the AC records are in
+`build/signoff/snelltune.sim.tune/spec/tune/tt/`. `make test` is the command that CI (`.ci/run`)
 runs after installing what it uses. One bench at one corner while designing:
-`signoff sim signoff/snelltune.toml BENCH --corner tt`.
+`signoff sim signoff/snelltune.toml BENCH --corner tt`. The mismatch benches (offset, spread) run
+at the fixed code 27, the typical corner's best code with the drawn cells.
 
 ## Files
 
-`xschem/` leaf cells and symbols; `spice/` the levels above; `benches/` one ngspice deck a bench,
-with `fixture.inc` (the outside world: supply, 10 uA reference, 1 kohm differential source at vdd/2,
-2 pF loads, code pins through 1 kohm) and `bestcode.inc` (the bisection for the best code) that the
-decks include, and the post scripts; `snelltune/measure.py` the measurement code; `tests/` its tests;
-`signoff/` the configuration and the pending list; `doc/` the review table, the failure notes and
-the interfaces; `doc/design_review.rst` the cases of the plan's second review.
+`xschem/` leaf cells and symbols; `spice/` the levels above; `layout/` one Magic script a drawn cell
+(`layout.mk`, included by the Makefile), the rules script and its marks helper; `benches/` one ngspice
+deck a bench, with `fixture.inc` (the outside world: supply, 10 uA reference, 1 kohm differential
+source at vdd/2, 2 pF loads, code pins through 1 kohm) and `bestcode.inc` (the bisection for the best
+code) that the decks include, the post scripts, and the crossings' configuration and summary
+script; `snelltune/` the measurement code and the offset split; `tests/` their tests and the planted
+faults; `signoff/` the configurations and the pending list; `doc/` the review table, the failure
+notes, the interfaces, the crossings' record, the layout pictures, and `doc/design_review.rst`, the
+cases of the plan's reviews.

@@ -71,7 +71,9 @@ Short notes, newest block last. "Run" names the bench, corner and netlist (schem
   (tune, thd, noise, filter, startup and cmloop at ss_cold; every other code and corner converges by
   gmin stepping). At code 0 and -40 C the tune currents are zero and a_i is about 0.13, so the output
   devices and the tdac's diodes carry almost no current. The results there look sound (outputs at
-  vcm, CM error 0.6 mV), but the signoff run notes it.
+  vcm, CM error 0.6 mV), but the signoff run notes it. Fixed: the tdac's keep-alive current
+  (MK1..MK5, 0.26 to 0.33 nA into vtn) gives code 0 an operating point; no run log at the corners
+  or crossings shows the fallback since (signoff run of every configuration; `make crossings`).
 
 ## The offset redesign (three attempts; the row stays unmet)
 
@@ -114,7 +116,11 @@ design, run on the gm_cell bench at every corner before the filter benches.
   CM 1.83, tails 1.11, resistors 0.58, cascodes 0.05. Most of the gap between 13.7 and 19.8 mV is the
   draw (the extracted cmfb numbers its devices otherwise), not the design: attempt 3 is about 6 %
   better than the first cut. Spread 1.07 % (spread bench, tt, 30 samples), noise 0.309 mV tt, 0.402
-  ss_cold, 0.245 ff_hot (noise bench), power 5.60 mW (power bench, tt), all schematic gm.
+  ss_cold, 0.245 ff_hot (noise bench), power 5.60 mW (power bench, tt), all schematic gm. With every
+  cell drawn and extracted: offset 17.2 mV (tt, code 27, 30 samples) and 17.4 mV over 300 samples
+  (code 26, extracted gm and cmfb), which puts the 13.7 mV above down to a lucky draw; phase -0.29°
+  tt, +1.42° ss_cold, -1.46° ff_hot; spread 1.14 %; noise 0.310 mV tt, 0.410 ss_cold, 0.243 ff_hot;
+  power 5.74 mW.
 
 Why 8 mV is out of reach for this cell: the mirror group must fall from 12.3 to about 5 mV (6 to 12
 times its area), which adds 4 to 8° of lag at 2 MHz against a window of ±1.5° that the phase rows
@@ -132,29 +138,69 @@ owner's.
 - **Benches probing devices failed on extracted cells.** Cause: the extracted netlist numbers its
   devices anew, so `@m...` probes miss. Fix: the benches probe nets (currents through the bench's
   own supplies); gm_cell's device probes were dropped.
-- **Magic's via2 in the wrong units** (cmfb.tcl): a via drawn 100 times too small. Fix: sizes in
-  microns through the script's own rect procedure.
+- **Vias from Magic's via2_draw came out wrong in the cmfb script.** Fix: the scripts draw each via
+  as a 0.2 um square of their own, with its metal landings.
 - **gm LVS refused the estimated wire loads.** Cause: signoff's LVS fails ideal elements, and
   cparasitic is one. Fix: a drawn cell's wire loads leave its schematic (its extraction gives them).
-- **gm: three drain fingers of M1p floated** (LVS). Cause: strips of the generator's fingers not
-  tied on Metal2. Fix: every drain strip joined on its track.
-- **gm: C_C's top plate open** (LVS). Cause: via5 under 0.62 um. Fix: via5 at the kit's size.
-- **gm: the side n-well reached vdd only through the well** (LVS: a source fed only through a well is
-  open). Fix: an ntap on vdd in each well.
-- **gm: 70 M2.d and 27 M3.d errors** (DRC). Cause: contacts grown to the minimum area, and 0.4 um
-  Metal3 squares. Fix: landing pads sized to the rule.
-- **gm: NW.f1 and NW.e1** (DRC). Cause: an NMOS row under 1 um from the PMOS well. Fix: the row
-  moved out.
+- **gm: three drain fingers of M1p floated** (LVS). Cause: drain strips of the generator's fingers
+  not joined. Fix: every drain strip joined.
+- **gm: C_C's top plate open** (LVS). Cause: the TopVia1 under its 0.62 um. Fix: TopVia1 drawn at
+  0.62 um (TV1.a).
+- **gm: a side n-well reached vdd only through the well** (LVS: a source fed only through a well is
+  open). Fix: the well's devices tied to vdd on metal.
+- **gm: 70 M2.d and 27 M3.d errors** (DRC). Cause: the Metal2 gate contacts of short fingers and
+  Metal3 landing squares under the minimum area. Fix: each grown to the rule (0.144 um² on Metal2,
+  0.4 um squares on Metal3).
+- **gm: NW.f1 and NW.e1** (DRC). Cause: guard rings too close to an n-well. Fix: the rings 0.62 um
+  from the well.
 - **gm: ff_hot phase -1.69° on the first floorplan** (gm_cell, extracted). Cause: long output
   wiring (25 fF a side). Fix: the outputs' devices on their own side and shorter trunks (11 fF);
   -1.49°, then C_C 15.5u for -1.44°.
 - **gm extracted: Gm non-monotonic at one code at ss_cold** (gm_cell, extracted gm: codes_ok 63).
   Cause: the tune copies drawn as two fingers against single-finger references in bias and tdac (a
-  systematic +0.7 % in tp and fp, -1.8 % in fn, -1.0 % in tn). Fix: the references as two fingers.
+  systematic +0.7 % in tp and fp, -1.8 % in fn, -1.0 % in tn). Fix: the references as two fingers
+  of the copies' size (tdac MN1 32u/24u like tn): codes_ok 64 at every corner (gm_cell, gm, bias and
+  tdac extracted).
 - **gm extracted: output resistance 247 Mohm against 307 on the schematic** (gm_cell, tt). Noted;
   gm_rout stays above its use in the filter (pass gain, filter bench).
 - **tune at ss_cold timed out with every cell extracted** (tune bench, ss_cold, extracted gm, cmfb,
   bq_hq, bias and tdac: signoff's 30-minute limit after code 38). Cause: each operating point took
   80 s with ngspice's default solver (SPARSE 1.3), with dynamic gmin stepping. Fix: `.options klu`
-  in every bench but noise (KLU breaks .noise): one op of the same deck 6 s; the op agrees to 1 uV
-  on every node and the AC response to 1e-4 dB (scratch run of the tune deck, ss_cold, code 0).
+  in the filter benches: one op of the same deck 6 s; the op agrees to 1 uV on every node and the
+  AC response to 1e-4 dB (scratch run of the tune deck, ss_cold, code 0). KLU breaks .noise, so the
+  noise bench searches its code on KLU and switches to the default solver (`option sparse`) for
+  .noise: 0.309967 mV either way (scratch run of the noise deck, tt, extracted cells).
+- **tdac_cell read 3.06 % copy error after the references became two-finger devices** (tdac_cell,
+  tt, schematic). Cause: the bench's measured copies and loads were still one-finger 16u/12u and
+  12u/12u, no longer the gm's tn and tp. Fix: the bench copies the gm's devices (tn 32u/24u, tp
+  12u/12u, two fingers each): 0.43 % at tt.
+- **tdac_cell stopped on the extracted tdac.** Cause: its headroom figures probed `@n.xdut.xmn2...`,
+  and the extracted devices are renumbered. Fix: the bench prints V_DS from node voltages.
+- **bias, tdac: LVS found no rppd.** Cause: Magic writes rppd without EXTBlock (111/0). Fix:
+  `layout/rhigh_marks.py --rppd` adds EXTBlock, gaps under 0.32 um closed (the first try failed
+  EXTB.b).
+- **tdac: LVS short of devices.** Cause: the array rows were named R0..R3 and the resistor R1
+  replaced row 1 in Magic. Fix: rows renamed A0..A3.
+- **bias, tdac: M2.d (minimum Metal2 area)** on the switch gate pads (l = 0.45 um), one-finger
+  0.5 um PMOS strips and rppd heads. Fix: each grown to 0.16 um².
+- **tdac: M4.b and V3.b**, two stubs of one net 0.22 um apart from the two sides of a channel. Fix:
+  one via and a Metal4 bridge.
+- **bq_hq: extracted f0 3.4 % low with the first MIM values** (bq_hq_ac, tt, extracted: 1.984 MHz at
+  code 29 against 2.054 on the schematic). Cause: the drawn wiring and bottom plates add about
+  0.4 pF to C1 and 0.15 pF to C2 against the estimated 20 and 12.5 fF a side; 257 fF of it lies
+  between the n1p and n1n lines. Fix: the unit MIM from 12.09u to 11.86u; code 28 reads 2.006 MHz.
+- **bq_hq: M4.b and V4.b** (first DRC). Cause: a street line of the capacitor array 0.07 um from a
+  trunk of the same net. Fix: the script places the array so that every line keeps 0.5 um from the
+  trunks.
+- **bq_hq: 54 fF between n1n and outp, 29 fF between cmi1 and cmi2** (signoff extract). Cause:
+  neighbouring buses. Fix: vss buses between the n1 and out pairs, the cmi/cmo buses between bias
+  lines, the street order swapped: 10 to 22 fF and 5 fF after.
+- **gm_cell at ss_cold lost its operating point under KLU** (gm configuration, gm_cell, ss_cold,
+  gm, bias and tdac extracted: "singular matrix" at an rppd mid-node of the extracted tdac and at
+  PSP internal nodes, then the transient fallback, which failed). Cause: KLU's pivoting on the
+  small cell deck; the default solver converges there by gmin stepping. Fix: the cell benches
+  gm_cell and tdac_cell keep the default solver; KLU stays in the filter benches, where it is fast
+  and converged.
+- **cmfb_cell read a recovery time of 10 us (its window) at ff_hot** (cmfb configuration, extracted
+  cmfb and bias). Cause: the bench timed the CM level into 20 mV of vcm, and the loop's static CM
+  error at ff_hot is 22.7 mV. Fix: the time into 20 mV of the settled level.

@@ -14,7 +14,7 @@ at the same l. Ports are in the order of the architecture.
 | vfn | bias | NMOS gate, source at vss | sg13_hv_nmos w=16u l=12u ng=2 (bias MDFN) | I_T0 = 14 uA (28 LSB) |
 | vfp | bias | PMOS gate, source at vdd | sg13_hv_pmos w=12u l=12u ng=2 (bias MDFP) | I_T0 = 14 uA |
 | vbn | bias | NMOS gate, source at vss | sg13_hv_nmos w=4u l=4u | 5 uA |
-| vbp | bias | PMOS gate, source at vdd: the gm tails (24u/3u, 15 uA) and CM sources (4u/3u, 2.5 uA) | sg13_hv_pmos w=8u l=3u | 5 uA |
+| vbp | bias | PMOS gate, source at vdd: the gm tails (24u/3u, 15 uA) and CM sources (8u/6u, about 2.5 uA: at twice the reference's L not an exact copy, the CM trim takes up the difference) | sg13_hv_pmos w=8u l=3u | 5 uA |
 | vcp | bias | PMOS cascode gate: the gm's output-mirror cascodes (12u/1u) and CM-source cascodes (2u/1u) | sg13_hv_pmos w=4u l=1u on a 20u/1u diode from vdd | 5 uA |
 | vcn | bias | NMOS cascode gate: the gm's M7/M7' cascodes (8u/2u) and trim cascodes (2u/2u); bias's own iunit and I_T0 cascodes | sg13_hv_nmos w=2u l=2u on a 10u/1u diode at vss | 5 uA |
 | vcm | bias | VDD/2 from an rppd divider; drives gates only | — | no DC load |
