@@ -328,6 +328,7 @@ and phase at every corner; the input pair's group in the split run.
 - Common-centroid mirrors at four times the area lengthen D and G; the wire-load estimate of item 4
   should come from the array's routing, and the gm_cell phase bench runs on the extracted cell once
   bq_hq is drawn.
+
 What the design does about the review of the first cut (R10 to R14)
 ===================================================================
 
@@ -348,10 +349,11 @@ R11, the 2 MHz phase window is almost used up
    Estimated wire loads were put on D, G, y, the sources and the outputs first: they took ff_hot out
    of the window (-1.58 deg) and showed that C_C across R_S cannot fit the flat lag at any value.
    C_C became two cross-coupled halves (each from one input to the other side's source node), whose
-   lead goes as R_S·C_C and follows the corners closely enough: on the extracted gm (drawn, wire
-   loads from the layout) the phase reads -0.27 deg tt, +1.46 deg ss_cold, -1.44 deg ff_hot
-   (gm_cell bench), with C_C re-set to 15.5u x 15.5u on the extracted cell. The window is used to
-   within 0.04 to 0.06 deg at both ends, so no area can be added to the mirror group.
+   lead goes as R_S·C_C and follows the corners closely enough: with gm, bias and tdac drawn and
+   extracted (wire loads from the layout) the phase reads -0.29 deg tt, +1.42 deg ss_cold, -1.46 deg
+   ff_hot (gm_cell bench), with C_C re-set to 15.5u x 15.5u on the extracted cell, and -1.48 deg at
+   the ff, 85 C, 3.0 V crossing. The window is used to within 0.02 to 0.08 deg at its ends, so no
+   area can be added to the mirror group.
 
 R12, lower gm3 at the same I_B costs range or headroom
    Not used as a lever. The crossings (``doc/crossings.md``, ``make crossings``) hold ff_hot's range
@@ -361,8 +363,9 @@ R13, scaling and tune current cannot reach 8 mV alone
    Not taken: the whole cell at k = 2.26 would take the offset by 1/1.5 at most, and the tune-current
    lever trades the mirror group against the tune devices. With the three attempts (area where the
    nodes can take it; cross-coupled feed-forward capacitors; the cross-coupled C_C with tn and the CM
-   source at four times the area) the row stays unmet: best figure 17.4 mV sigma (offset bench, tt,
-   300 samples, extracted gm and cmfb). It stays on ``signoff/pending`` as out of reach.
+   source at four times the area) the row stays unmet: best figure 17.2 mV sigma (offset bench, tt,
+   code 27, 30 samples, every cell extracted; 17.4 mV over 300 samples). It stays on
+   ``signoff/pending`` as out of reach.
 
 R14, node capacitance read from the netlist misses gates and junctions
    The integrating MIMs were set from the measured responses of each section's own nodes, and

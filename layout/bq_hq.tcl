@@ -1,8 +1,8 @@
 # bq_hq layout: the high-Q biquad of spice/bq_hq.spice from the drawn cells gm (four) and cmfb (two),
 # with C1 and C2 as one array of unit MIMs. Run by layout/layout.mk from build/layout/ after gm.tcl
 # and cmfb.tcl (it reads their gm.mag and cmfb.mag there); writes bq_hq.mag and bq_hq.gds.
-# Helpers as in layout/gm.tcl (copied; a net name on every top-level wire, so the script checks its
-# own shorts).
+# Helpers from layout/draw.tcl, with wires of their own width here (a net name on every top-level
+# wire, so the script checks its own shorts).
 #
 # Floorplan (x right, y up; um):
 #   gm cells in two rows, all in one orientation:   g1 g2  over  g4 g3;  the two cmfb right of g3
@@ -44,15 +44,8 @@ set pattern {
 array set plates {A {n1p n1n} B {n1n n1p} P {outp outn} Q {outn outp} D {vss vss}}
 set count(C1) 50; set count(C2) 16
 
-# ---- helpers (as in gm.tcl) ----
-proc um {v} { return [format "%.3fum" $v] }
+source [file join [file dirname [info script]] draw.tcl]
 set wires {}
-proc rect {layer x1 y1 x2 y2 {net ""}} {
-    global wires
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-    if {$net ne ""} { lappend wires [list $layer $net $x1 $y1 $x2 $y2] }
-}
 # wires of width w (default 0.3 um)
 proc hwire {layer net y x1 x2 {w 0.3}} {
     if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
@@ -71,19 +64,11 @@ proc via4 {net x y} {
     rect m4 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}] $net
     rect m5 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}] $net
 }
-proc m4pad {net x y} { rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $net }
 # a cell's port to Metal5: from its Metal3 track (via3, a Metal4 pad, via4) or its Metal4 trunk
 proc portstack {net layer x y} {
     if {$layer eq "m3"} { via3 $net $x $y }
     m4pad $net $x $y
     via4 $net $x $y
-}
-proc portlabel {text layer x y index} {
-    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $text c $layer
-    select area label
-    port make $index
-    select clear
 }
 # a drawn cell with its origin at (x, y)
 proc place {cell name x y} {

@@ -12,8 +12,7 @@
 # Wiring: the generators' vertical Metal2 strips, horizontal Metal3 tracks across each row, vertical
 # Metal4 trunks between rows; every device has its own guard ring (the well or substrate tie).
 
-# ---- helpers ----
-proc um {v} { return [format "%.3fum" $v] }
+source [file join [file dirname [info script]] draw.tcl]
 
 proc rect {layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
@@ -102,13 +101,6 @@ proc gatevias {name y gates} {
     foreach j $gates { via2 [gate $name $j] $y }
 }
 
-proc portlabel {text layer x y index} {
-    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $text c $layer
-    select area label
-    port make $index
-    select clear
-}
 
 # ---- cell ----
 drc off

@@ -1,6 +1,6 @@
 # gm layout: the transconductor of xschem/gm.sch, drawn with the kit's device generators.
-# Run by layout/layout.mk from build/layout/; writes gm.mag and gm.gds there (flat). Helpers as in
-# layout/cmfb.tcl (copied, with a net name on every wire so that the script checks its own shorts).
+# Run by layout/layout.mk from build/layout/; writes gm.mag and gm.gds there (flat). Helpers from
+# layout/draw.tcl (a net name on every wire, so that the script checks its own shorts).
 #
 # Floorplan (x right, y up; um; side p at x < 0, side n mirrored at x > 0). Bands, bottom to top:
 #   A  tune NMOS, one row a pair in matched order:  tn_p | tn_n  under  fn_p | fn_n;  over it, at
@@ -50,6 +50,7 @@ set sizes {
 }
 # CC: each of the two cross-coupled halves, CCp (sp, top plate, to inn) and CCn (sn to inp).
 
+source [file join [file dirname [info script]] draw.tcl]
 proc sz {name field} {
     global sizes
     set v [dict get $sizes $name]
@@ -69,47 +70,10 @@ foreach m {M3 MTN MFN MTP MTAIL} {
 }
 if {[sz MP1 nf] != 1} { error "MP1, MP2: drawn as one finger each, side by side" }
 
-# ---- helpers ----
-proc um {v} { return [format "%.3fum" $v] }
-proc r3 {v} { return [expr {round($v * 200.0) / 200.0}] }
 
 # Every wire is painted with its net; the script stops on a short between two nets (same layer,
 # overlapping or closer than the layer's spacing).
 set wires {}
-proc rect {layer x1 y1 x2 y2 {net ""}} {
-    global wires
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-    if {$net ne ""} { lappend wires [list $layer $net $x1 $y1 $x2 $y2] }
-}
-# wires 0.2 um wide (the minimum), for the least capacitance
-proc hwire {layer net y x1 x2} {
-    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
-    rect $layer [expr {$x1 - 0.15}] [expr {$y - 0.1}] [expr {$x2 + 0.15}] [expr {$y + 0.1}] $net
-}
-proc vwire {layer net x y1 y2} {
-    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
-    rect $layer [expr {$x - 0.1}] [expr {$y1 - 0.15}] [expr {$x + 0.1}] [expr {$y2 + 0.15}] $net
-}
-# a 0.2 um via square at (x, y); as the kit's via2_draw/via3_draw, the lower metal reaches
-# 0.05 um past the cut north and south, the upper one east and west
-proc via2 {net x y} {
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-    rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}] $net
-}
-proc via3 {net x y} {
-    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect m4 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}] $net
-    rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}] $net
-}
-# Metal1 of a guard ring up to Metal3 at (x, y) on one of its vertical sides
-proc ringtap {net x y} {
-    rect m1 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    via2 $net $x $y
-}
 
 # One generated device, its centre at (cx, cy), with its guard ring (the substrate or well tie).
 # Finger pitch l + 0.38; strips (source/drain) k = 0..nf, gates j = 0..nf-1, gate contacts
@@ -136,37 +100,11 @@ proc device {name type w l nf cx cy} {
         pad [expr {$w / 2.0 + 0.22}] rx [expr {$nf * $p / 2.0 + 0.66}] ry [expr {$w / 2.0 + 0.74}] \
         hx [expr {$nf * $p / 2.0 + $mx}] hy [expr {$w / 2.0 + $my}]]
 }
-proc dv {name key} { global dev; return [dict get [dict get $dev $name] $key] }
-# half sizes of a device's cell, before it is drawn
-proc halfx {type l nf} { return [expr {$nf * ($l + 0.38) / 2.0 + ($type eq "nmos" ? 0.97 : 1.28)}] }
-proc halfy {type w} { return [expr {[r3 $w] / 2.0 + ($type eq "nmos" ? 1.05 : 1.36)}] }
-proc strip {name k} { return [expr {[dv $name cx] + ($k - [dv $name nf] / 2.0) * [dv $name p]}] }
-proc gate {name j} { return [expr {[dv $name cx] + ($j + 0.5 - [dv $name nf] / 2.0) * [dv $name p]}] }
-proc padtop {name} { return [expr {[dv $name cy] + [dv $name pad]}] }
-proc padbot {name} { return [expr {[dv $name cy] - [dv $name pad]}] }
 # a height inside the strips: f from -1 (bottom) to 1 (top)
 proc sy {name f} { return [expr {[dv $name cy] + $f * ([dv $name w] / 2.0 - 0.2)}] }
-proc ringx {name side} { return [expr {[dv $name cx] + $side * ([dv $name rx] - 0.15)}] }
 proc left {name} { return [expr {[dv $name cx] - [dv $name hx]}] }
 proc right {name} { return [expr {[dv $name cx] + [dv $name hx]}] }
-proc top {name} { return [expr {[dv $name cy] + [dv $name hy]}] }
-proc bottom {name} { return [expr {[dv $name cy] - [dv $name hy]}] }
 
-# Each strip and gate contact belongs to one net: a second net on it stops the script.
-proc claim {what net} {
-    global taken
-    if {[dict exists $taken $what] && [dict get $taken $what] ne $net} {
-        error "$what is [dict get $taken $what], and $net was put on it"
-    }
-    dict set taken $what $net
-}
-# via2 on strip k of a device at height y
-proc sd {net name k y} { claim "$name strip $k" $net; via2 $net [strip $name $k] $y }
-# via2 on the top (t) or bottom (b) gate contact of finger j
-proc gc {net name j side} {
-    claim "$name gate $j" $net
-    via2 $net [gate $name $j] [expr {$side eq "t" ? [padtop $name] : [padbot $name]}]
-}
 # a Metal3 track at y through strips ks of a device (via2 on each), reaching the x values in extra
 proc sdtrack {net name y ks {extra {}}} {
     set xs {}
@@ -183,32 +121,10 @@ proc gtrack {net name side js {extra {}}} {
     hwire m3 $net $y [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]
     return $y
 }
-# gate contact j tied on Metal2 to the neighbouring strip k (a diode, or a dummy's gate)
-proc gatetie {net name j k side} {
-    claim "$name gate $j" $net
-    claim "$name strip $k" $net
-    set s [strip $name $k]
-    set g [gate $name $j]
-    set hw [expr {[dv $name w] / 2.0 - 0.1}]
-    if {$side eq "t"} {
-        set y1 [expr {[dv $name cy] + $hw}]
-        set y2 [expr {[padtop $name] + 0.145}]
-    } else {
-        set y1 [expr {[padbot $name] - 0.145}]
-        set y2 [expr {[dv $name cy] - $hw}]
-    }
-    rect m2 [tcl::mathfunc::min [expr {$s - 0.1}] $g] $y1 [tcl::mathfunc::max [expr {$s + 0.1}] $g] $y2
-}
 # a Metal4 trunk at x from y1 to y2 with via3 at each y of ys
 proc trunk {net x y1 y2 {ys {}}} {
     vwire m4 $net $x $y1 $y2
     foreach y $ys { via3 $net $x $y }
-}
-# via2 and via3 stacked on strip k at y: a strip straight to a Metal4 trunk (Metal3 between them
-# 0.4 um square, M3.d)
-proc stack {net x y} {
-    via3 $net $x $y
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $net
 }
 proc sd4 {net name k y} { sd $net $name $k $y; stack $net [strip $name $k] $y }
 # Metal2 gate contacts of short fingers are under the minimum Metal2 area (M2.d, 0.144 um2): each
@@ -223,13 +139,6 @@ proc padfix {name} {
     }
 }
 
-proc portlabel {text layer x y index} {
-    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $text c $layer
-    select area label
-    port make $index
-    select clear
-}
 
 # ---- cell ----
 drc off
@@ -709,7 +618,6 @@ set xC [expr {$x_isl + 1.1 + $hxC}]
 set yMim [expr {([bottom TN] + [top FN]) / 2.0}]
 set yGap [expr {[top TN] + 0.75}]
 set yInC [dv TN cy]
-proc m4pad {net x y} { rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $net }
 foreach s {-1 1} sd_ {p n} in {inn inp} {
     mim CC$sd_ [sz CC w] [sz CC l] [expr {$s * $xC}] $yMim
     set x [expr {$s * $x_isl}]

@@ -1,12 +1,13 @@
-# Layouts of the drawn blocks: one Magic Tcl script a block, run in batch with the kit's device
-# generators. GDS and .mag are written under build/layout/ only. Included from the Makefile.
+# Layouts of the drawn blocks: one Magic Tcl script a block (each sources layout/draw.tcl, the
+# drawing helpers they share), run in batch with the kit's device generators. GDS and .mag are
+# written under build/layout/ only. Included from the Makefile.
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout layout-rules layout-png
 layout: build/layout/cmfb.gds build/layout/gm.gds
 
 # The script writes cmfb.mag and cmfb.gds last, so a script that stops early leaves no GDS.
-build/layout/cmfb.gds: layout/cmfb.tcl
+build/layout/cmfb.gds: layout/cmfb.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/cmfb.gds build/layout/cmfb.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cmfb.tcl \
@@ -14,7 +15,7 @@ build/layout/cmfb.gds: layout/cmfb.tcl
 	@test -s $@ || { cat build/layout/cmfb.log; echo "layout of cmfb not written"; exit 1; }
 
 # gm: as cmfb, then the two marks that Magic leaves off rhigh (nSD, EXTBlock) are added to its GDS.
-build/layout/gm.gds: layout/gm.tcl layout/rhigh_marks.py
+build/layout/gm.gds: layout/gm.tcl layout/draw.tcl layout/rhigh_marks.py
 	@mkdir -p build/layout
 	rm -f build/layout/gm.gds build/layout/gm.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gm.tcl \
@@ -25,7 +26,7 @@ build/layout/gm.gds: layout/gm.tcl layout/rhigh_marks.py
 # bq_hq: the section from the drawn gm (four) and cmfb (two), read as subcells from their .mag in
 # build/layout/, with its unit-MIM array; then the rhigh marks of its gm cells, as for gm.
 layout: build/layout/bq_hq.gds
-build/layout/bq_hq.gds: layout/bq_hq.tcl build/layout/gm.gds build/layout/cmfb.gds layout/rhigh_marks.py
+build/layout/bq_hq.gds: layout/bq_hq.tcl layout/draw.tcl build/layout/gm.gds build/layout/cmfb.gds layout/rhigh_marks.py
 	rm -f build/layout/bq_hq.gds build/layout/bq_hq.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bq_hq.tcl \
 	  </dev/null >bq_hq.log 2>&1
@@ -35,7 +36,7 @@ build/layout/bq_hq.gds: layout/bq_hq.tcl build/layout/gm.gds build/layout/cmfb.g
 # bias and tdac: as cmfb, then EXTBlock, the one mark that Magic leaves off rppd (their resistors
 # are all rppd).
 layout: build/layout/bias.gds build/layout/tdac.gds
-build/layout/bias.gds build/layout/tdac.gds: build/layout/%.gds: layout/%.tcl layout/rhigh_marks.py
+build/layout/bias.gds build/layout/tdac.gds: build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rhigh_marks.py
 	@mkdir -p build/layout
 	rm -f build/layout/$*.gds build/layout/$*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
