@@ -284,7 +284,7 @@ foreach i {0 9} {
 }
 
 route
-if {[checkshorts]} { error "nets too close on the layers drawn by this script" }
+if {[checkshorts {m3 m4}]} { error "nets too close on the layers drawn by this script" }
 
 # ======== ports, in the schematic's order ========
 proc tlabel {net ch idx {layer m3}} {

@@ -131,10 +131,11 @@ proc portlabel {text layer x y index} {
     select clear
 }
 proc m4pad {net x y} { rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $net }
-proc checkshorts {} {
+# nets closer than 0.21 um on the given layers of the wires list: prints each pair, returns the count
+proc checkshorts {layers} {
     global wires
     set n 0
-    foreach layer {m3 m4} {
+    foreach layer $layers {
         set list {}
         foreach w $wires { if {[lindex $w 0] eq $layer} { lappend list $w } }
         set len [llength $list]

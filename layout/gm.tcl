@@ -652,28 +652,7 @@ trunk vdd $x_vdd [sy TP -0.5] $F1
 via3 vdd $x_vdd $yR_vdd
 
 # ======== the script's own check: no two nets touch on Metal3, Metal4 or Metal5 ========
-proc checkshorts {} {
-    global wires
-    set n 0
-    foreach layer {m3 m4 m5} {
-        set list {}
-        foreach w $wires { if {[lindex $w 0] eq $layer} { lappend list $w } }
-        set len [llength $list]
-        for {set i 0} {$i < $len} {incr i} {
-            lassign [lindex $list $i] _ na ax1 ay1 ax2 ay2
-            for {set j [expr {$i + 1}]} {$j < $len} {incr j} {
-                lassign [lindex $list $j] _ nb bx1 by1 bx2 by2
-                if {$na eq $nb} continue
-                if {$ax1 < $bx2 + 0.21 && $bx1 < $ax2 + 0.21 && $ay1 < $by2 + 0.21 && $by1 < $ay2 + 0.21} {
-                    puts "SHORT $layer $na ($ax1 $ay1 $ax2 $ay2) $nb ($bx1 $by1 $bx2 $by2)"
-                    incr n
-                }
-            }
-        }
-    }
-    return $n
-}
-if {[checkshorts]} { error "nets too close on the layers drawn by this script" }
+if {[checkshorts {m3 m4 m5}]} { error "nets too close on the layers drawn by this script" }
 
 # ======== ports, in the schematic's order ========
 portlabel inp  m3 [gate M1A 1] [padtop M1A] 1

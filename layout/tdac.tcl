@@ -415,7 +415,7 @@ rect nwell $xl $yP [expr {$xP}] $topP
 set chan(8) [expr {$topP + 0.6}]
 
 route
-if {[checkshorts]} { error "nets too close on the layers drawn by this script" }
+if {[checkshorts {m3 m4}]} { error "nets too close on the layers drawn by this script" }
 
 # ======== ports, in the schematic's order ========
 foreach net {d5 d4 d3 d2 d1 d0} idx {1 2 3 4 5 6} { tlabel $net 6 $idx }
