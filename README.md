@@ -74,11 +74,8 @@ bias (9,602 um²) and tdac (25,810 um²) are drawn too and checked inside those 
 The CM loops' margins at codes 0 and 63 (pm_edge_deg, printed, no row) are 56.4° and 57.5° at tt,
 the worst loop bq_lq's n1. The mismatch rows hang on a 30-sample sigma, itself uncertain by about
 ±13 %: the offset over 300 samples (offset bench, tt, code 26, extracted gm and cmfb, schematic
-bias and tdac) reads 17.4 mV. Figures from a `signoff run` of each configuration in the working tree
-of the same design; three from `signoff sim` runs of the same tree after bench changes that came
-out of that run: the noise at ss_cold (the noise bench's code search moved to KLU), the offset and
-spread at the fixed code 27 (the typical best code with every cell drawn; it was 26), and gm_cell at
-every corner (back on the default solver).
+bias and tdac) reads 17.4 mV. Figures from `.ci/run` on a clean clone (its `signoff run` of each
+configuration, whole; about 38 minutes on 8 cores).
 
 The crossings of the specification's ranges (ss at -40 C and 3.6 V; ff at 85 C and 3.0 V; ss
 transistors with bcs rhigh and MIM, ff transistors with wcs rhigh and MIM, both at 27 C and 3.3 V)
