@@ -75,7 +75,7 @@ The CM loops' margins at codes 0 and 63 (pm_edge_deg, printed, no row) are 56.4Â
 the worst loop bq_lq's n1. The mismatch rows hang on a 30-sample sigma, itself uncertain by about
 Â±13 %: the offset over 300 samples (offset bench, tt, code 26, extracted gm and cmfb, schematic
 bias and tdac) reads 17.4 mV. Figures from `.ci/run` on a clean clone (its `signoff run` of each
-configuration, whole; about 38 minutes on 8 cores).
+configuration, whole; 30 to 38 minutes on 8 cores in two runs, with the same figures).
 
 The crossings of the specification's ranges (ss at -40 C and 3.6 V; ff at 85 C and 3.0 V; ss
 transistors with bcs rhigh and MIM, ff transistors with wcs rhigh and MIM, both at 27 C and 3.3 V)
