@@ -250,15 +250,7 @@ set rcy [expr {$chan(0) + [chanheight 0] + 1.5 + $lr / 2.0 + 1.14}]
 if {$rcy + $lr / 2.0 + 1.14 + 1.0 > $chan(3)} {
     set chan(3) [expr {$rcy + $lr / 2.0 + 1.14 + 1.0}]
 }
-box [um $rcx] [um $rcy] [um $rcx] [um $rcy]
-magic::gencell sg13g2::rppd RV w $wr l $lr nx $nx guard 1 bar 0 doports 0
-select cell RV
-lassign [box values] x1 y1 x2 y2
-set dx [expr {$rcx - ($x1 + $x2) / 2.0}]
-set dy [expr {$rcy - ($y1 + $y2) / 2.0}]
-if {abs($dx) > 0.001} { if {$dx >= 0} { move e [um $dx] } else { move w [um [expr {-$dx}]] } }
-if {abs($dy) > 0.001} { if {$dy >= 0} { move n [um $dy] } else { move s [um [expr {-$dy}]] } }
-select clear
+place rppd RV [list w $wr l $lr nx $nx guard 1 bar 0 doports 0] $rcx $rcy
 set yrb [expr {$rcy - $lr / 2.0 - 0.24}]
 set yrt [expr {$rcy + $lr / 2.0 + 0.24}]
 proc head {net i side} {

@@ -46,11 +46,10 @@ proc ringtap {net x y} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     via2 $net $x $y
 }
-proc device {name type w l nf cx cy} {
-    global dev
-    set w [r3 $w]
+# the kit's generator gen draws cell name with params, centred at (cx, cy)
+proc place {gen name params cx cy} {
     box [um $cx] [um $cy] [um $cx] [um $cy]
-    magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf $nf guard 1 doports 0
+    magic::gencell sg13g2::$gen $name {*}$params
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set dx [expr {$cx - ($x1 + $x2) / 2.0}]
@@ -58,11 +57,16 @@ proc device {name type w l nf cx cy} {
     if {abs($dx) > 0.001} { if {$dx >= 0} { move e [um $dx] } else { move w [um [expr {-$dx}]] } }
     if {abs($dy) > 0.001} { if {$dy >= 0} { move n [um $dy] } else { move s [um [expr {-$dy}]] } }
     select clear
+}
+proc device {name type w l nf cx cy} {
+    global dev
+    set w [r3 $w]
+    place sg13_hv_$type $name [list w $w l $l nf $nf guard 1 doports 0] $cx $cy
     set p [expr {$l + 0.38}]
     set mx [expr {$type eq "nmos" ? 0.97 : 1.28}]
     set my [expr {$type eq "nmos" ? 1.05 : 1.36}]
     dict set dev $name [dict create cx $cx cy $cy p $p nf $nf w $w l $l \
-        pad [expr {$w / 2.0 + 0.22}] rx [expr {$nf * $p / 2.0 + 0.66}] \
+        pad [expr {$w / 2.0 + 0.22}] rx [expr {$nf * $p / 2.0 + 0.66}] ry [expr {$w / 2.0 + 0.74}] \
         hx [expr {$nf * $p / 2.0 + $mx}] hy [expr {$w / 2.0 + $my}]]
 }
 proc dv {name key} { global dev; return [dict get [dict get $dev $name] $key] }

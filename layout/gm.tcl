@@ -75,31 +75,12 @@ if {[sz MP1 nf] != 1} { error "MP1, MP2: drawn as one finger each, side by side"
 # overlapping or closer than the layer's spacing).
 set wires {}
 
-# One generated device, its centre at (cx, cy), with its guard ring (the substrate or well tie).
+# Each device (device in layout/draw.tcl): one generated cell centred at (cx, cy), with its guard ring.
 # Finger pitch l + 0.38; strips (source/drain) k = 0..nf, gates j = 0..nf-1, gate contacts
 # (Metal2 pads) at +-(w/2 + 0.22); ring outer edge at (nf*pitch/2 + 0.66, w/2 + 0.74); the cell
 # (the PMOS's n-well) reaches (nf*pitch/2 + 0.97, w/2 + 1.05) for NMOS, (+1.28, +1.36) for PMOS.
 set dev {}
 set taken {}
-proc device {name type w l nf cx cy} {
-    global dev
-    set w [r3 $w]
-    box [um $cx] [um $cy] [um $cx] [um $cy]
-    magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf $nf guard 1 doports 0
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {$cx - ($x1 + $x2) / 2.0}]
-    set dy [expr {$cy - ($y1 + $y2) / 2.0}]
-    if {abs($dx) > 0.001} { if {$dx >= 0} { move e [um $dx] } else { move w [um [expr {-$dx}]] } }
-    if {abs($dy) > 0.001} { if {$dy >= 0} { move n [um $dy] } else { move s [um [expr {-$dy}]] } }
-    select clear
-    set p [expr {$l + 0.38}]
-    set mx [expr {$type eq "nmos" ? 0.97 : 1.28}]
-    set my [expr {$type eq "nmos" ? 1.05 : 1.36}]
-    dict set dev $name [dict create cx $cx cy $cy p $p nf $nf w $w l $l \
-        pad [expr {$w / 2.0 + 0.22}] rx [expr {$nf * $p / 2.0 + 0.66}] ry [expr {$w / 2.0 + 0.74}] \
-        hx [expr {$nf * $p / 2.0 + $mx}] hy [expr {$w / 2.0 + $my}]]
-}
 # a height inside the strips: f from -1 (bottom) to 1 (top)
 proc sy {name f} { return [expr {[dv $name cy] + $f * ([dv $name w] / 2.0 - 0.2)}] }
 proc left {name} { return [expr {[dv $name cx] - [dv $name hx]}] }
@@ -373,15 +354,7 @@ foreach sd_ {p n} s {-1 1} od {n p} {
 # ======== band D: split tails (ABBA), R_T p, R_S, R_T n with dummy bars ========
 proc rbar {name w l cx cy} {
     global dev
-    box [um $cx] [um $cy] [um $cx] [um $cy]
-    magic::gencell sg13g2::rhigh $name w $w l $l guard 1 bar 0 doports 0
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {$cx - ($x1 + $x2) / 2.0}]
-    set dy [expr {$cy - ($y1 + $y2) / 2.0}]
-    if {abs($dx) > 0.001} { if {$dx >= 0} { move e [um $dx] } else { move w [um [expr {-$dx}]] } }
-    if {abs($dy) > 0.001} { if {$dy >= 0} { move n [um $dy] } else { move s [um [expr {-$dy}]] } }
-    select clear
+    place rhigh $name [list w $w l $l guard 1 bar 0 doports 0] $cx $cy
     # ends (Metal2 of the head contacts) at cy -+ (l/2 + 0.24); ring lines at w/2 + 0.56, l/2 + 0.99
     dict set dev $name [dict create cx $cx cy $cy w $w l $l \
         hx [expr {$w / 2.0 + 1.02}] hy [expr {$l / 2.0 + 1.45}] end [expr {$l / 2.0 + 0.24}]]
@@ -569,15 +542,7 @@ proc via4 {net x y} {
 }
 proc mim {name w l cx cy} {
     global dev
-    box [um $cx] [um $cy] [um $cx] [um $cy]
-    magic::gencell sg13g2::cap_cmim $name w $w l $l doports 0
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {$cx - ($x1 + $x2) / 2.0}]
-    set dy [expr {$cy - ($y1 + $y2) / 2.0}]
-    if {abs($dx) > 0.001} { if {$dx >= 0} { move e [um $dx] } else { move w [um [expr {-$dx}]] } }
-    if {abs($dy) > 0.001} { if {$dy >= 0} { move n [um $dy] } else { move s [um [expr {-$dy}]] } }
-    select clear
+    place cap_cmim $name [list w $w l $l doports 0] $cx $cy
     dict set dev $name [dict create cx $cx cy $cy hx [expr {$w / 2.0 + 0.6}] hy [expr {$l / 2.0 + 0.6}]]
 }
 # the bottom plate (Metal5) to a Metal4 trunk at (x, y) outside the plate: a Metal5 tab

@@ -312,15 +312,7 @@ set nx [expr {$nbar + 2}]
 set pr [expr {$wr + 0.48}]
 set rcx [expr {$xt + 2.0 + ($nx - 1) / 2.0 * $pr + $wr / 2.0 + 0.71}]
 set rcy [expr {[chantop 0] + 1.0 + $lr / 2.0 + 1.14}]
-box [um $rcx] [um $rcy] [um $rcx] [um $rcy]
-magic::gencell sg13g2::rppd R1 w $wr l $lr nx $nx guard 1 bar 0 doports 0
-select cell R1
-lassign [box values] x1 y1 x2 y2
-set dx [expr {$rcx - ($x1 + $x2) / 2.0}]
-set dy [expr {$rcy - ($y1 + $y2) / 2.0}]
-if {abs($dx) > 0.001} { if {$dx >= 0} { move e [um $dx] } else { move w [um [expr {-$dx}]] } }
-if {abs($dy) > 0.001} { if {$dy >= 0} { move n [um $dy] } else { move s [um [expr {-$dy}]] } }
-select clear
+place rppd R1 [list w $wr l $lr nx $nx guard 1 bar 0 doports 0] $rcx $rcy
 set yrb [expr {$rcy - $lr / 2.0 - 0.24}]
 set yrt [expr {$rcy + $lr / 2.0 + 0.24}]
 # each head's Metal2 (0.36 x 0.37 um at w = 0.5 um) grows 0.1 um outward to the minimum area (M2.d)
