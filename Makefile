@@ -66,3 +66,16 @@ build/crossings/%.out:
 # tt, 30 samples, with mismatch on in one group at a time. Prints one sigma a group.
 offset-split: deps netlists
 	$(PY) snelltune/offset_split.py
+
+# Records too long for CI, from the model (snelltune/model_records.py: THD and IM3 against
+# amplitude, the response at every code, two large tones out of band), and the datasheet's curves
+# (doc/plots.py), both from a finished sign-off run: RUN is its spec folder, which holds the model
+# bench's model.json at each corner and the tune bench's responses at tt. The CSV records go to
+# build/model/; the summary to doc/model_records.md, the curves to doc/*.png.
+RUN ?= build/signoff/snelltune/spec
+.PHONY: records plots
+records:
+	$(PY) snelltune/model_records.py $(RUN) build/model doc/model_records.md
+
+plots: records
+	$(PY) doc/plots.py $(RUN) doc --thd build/model/thd_amplitude.csv

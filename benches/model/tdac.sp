@@ -1,0 +1,67 @@
+* model tdac: the tune current I_T that the tdac sets at codes 0, 1, 2, 4, 8, 16, 32 and 63, read by
+* a copy of the gm's tn (the vtn reference device, 32u/24u, two fingers) with its drain held at 1.1 V
+* near the gm's own tn drain. The model takes I_T at any code as the sum of its bits' steps over
+* code 0 (the DAC is binary-weighted) and checks that sum at code 63. Cells: bias, tdac.
+* Writes one line a code: "modeltdac: code C it A".
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd iref 10u
+rref vdd iref 100meg
+xbias iref iunit vfp vfn vbp vcp vcn vbn vcm vdd vss bias
+xdac d5 d4 d3 d2 d1 d0 iunit vtp vtn vdd vss tdac
+* code pins: static levels through 1 kohm (vb5..vb0, set by the control block)
+vb5 b5 0 0
+vb4 b4 0 0
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+rb5 b5 d5 1k
+rb4 b4 d4 1k
+rb3 b3 d3 1k
+rb2 b2 d2 1k
+rb1 b1 d1 1k
+rb0 b0 d0 1k
+* the gm cells' tune devices on the lines, as loads: one copy of tn (the ammeter vit reads I_T) and
+* one of tp (12u/12u, two fingers, drain held at 1.8 V)
+xmit itd vtn vss vss sg13_hv_nmos w=32u l=24u ng=2
+vit itd 0 1.1
+xmip itp vtp vdd vdd sg13_hv_pmos w=12u l=12u ng=2
+vip itp 0 1.8
+.options method=gear reltol=1e-4
+.control
+setplot const
+let vsup = @vdd[dc]
+* bit k of each code on pin dk
+foreach c 0 1 2 4 8 16 32 63
+  let r = $c
+  let k5 = floor(r/32)
+  let r = r - 32*k5
+  let k4 = floor(r/16)
+  let r = r - 16*k4
+  let k3 = floor(r/8)
+  let r = r - 8*k3
+  let k2 = floor(r/4)
+  let r = r - 4*k2
+  let k1 = floor(r/2)
+  let k0 = r - 2*k1
+  let x5 = k5*vsup
+  let x4 = k4*vsup
+  let x3 = k3*vsup
+  let x2 = k2*vsup
+  let x1 = k1*vsup
+  let x0 = k0*vsup
+  alter vb5 dc = $&x5
+  alter vb4 dc = $&x4
+  alter vb3 dc = $&x3
+  alter vb2 dc = $&x2
+  alter vb1 dc = $&x1
+  alter vb0 dc = $&x0
+  op
+  let itc = -i(vit)
+  echo "modeltdac: code $c it $&itc"
+  destroy $curplot
+  setplot const
+end
+.endc
+.end

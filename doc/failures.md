@@ -16,7 +16,8 @@ Short notes, newest block last. "Run" names the bench, corner and netlist (schem
 - **gm: HD3 -45.6 dBc at tt, -39.3 dBc at ff_hot against the cell budget of -50 dBc** (gm_cell bench,
   150 mV pk). Cause: the input device in weak to moderate inversion; its cubic is not suppressed
   enough by gm1·R_S = 2.4. A sweep of W1 from 10u to 160u (R_S re-set each time) gave at best -46.5
-  dBc. Not fixed in the cell; the filter's THD row is met (thd bench: -52.7 dBc at tt, -45.0 dBc at ff_hot).
+  dBc. Not fixed in the cell; the filter's THD row is met (thd bench, every cell extracted: -52.9 dBc
+  at tt, -45.2 dBc at ff_hot; an earlier schematic run read -52.7 and -45.0).
 - **bias: vbn floated** where the iref diode was first used as vbn. Fix: a separate 4u/4u diode at 5 uA.
 - **bias: iunit and I_T0 copies were 1.3 to 2.2 % high** (tdac_cell bench with the bias cell, tt:
   err_max_pct 2.15). Cause: MU and MFPS uncascoded, their drains at the tdac pin (1.3 to 2.2 V) and at
@@ -204,3 +205,22 @@ owner's.
 - **cmfb_cell read a recovery time of 10 us (its window) at ff_hot** (cmfb configuration, extracted
   cmfb and bias). Cause: the bench timed the CM level into 20 mV of vcm, and the loop's static CM
   error at ff_hot is 22.7 mV. Fix: the time into 20 mV of the settled level.
+
+## The model bench
+
+- **Gm at every code took 3.5 minutes a corner** (scratch run of a code sweep of the gm cell with
+  the tdac, tt, extracted): each code step of the tdac cost 1.6 s of Newton iterations (0.9 s on
+  KLU). Fix: Gm is read against I_T from the tune references fed by the bench (one smooth DC sweep,
+  6 s), and the tdac's I_T at codes 0, 1, 2, 4, 8, 16, 32 and 63 (8 operating points); the model
+  sums the bits' steps, and the sum at code 63 is within 0.11 % of the simulated one
+  (model.it_sum_err_pct, model bench, every corner).
+- **gm_it fell back to a transient operating point at ss_cold** (model bench, ss_cold, extracted).
+  Cause: the DC sweep's step to I_T = 0, where the tune references carry no current. Fix: the sweep
+  stops at 0.25 uA; code 0 (I_T under 1 nA) takes Gm on the line through 0.25 and 0.5 uA (tested
+  against a known curve). A first try at that corner, the tdac at code 0 as the bias cell's iunit
+  load, did not change it; the tdac now sits at code 32 there.
+- **Sensitivity lines lost their numbers.** Cause: ngspice wrote a warning to stderr in the middle
+  of a stdout line, both into one log. Fix: the bench keeps stdout and stderr apart and checks both
+  for errors and for the transient fallback.
+- **Control-block values came out empty.** Cause: `let const.x = ...` makes no new vector in the
+  const plot, only assigns to one that exists. Fix: the vectors are made in const first (`let gb = 0`).
