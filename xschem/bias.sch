@@ -145,7 +145,7 @@ C {lab_pin.sym} 920 470 0 1 {name=l37 lab=vbp}
 C {lab_pin.sym} 920 410 0 1 {name=l38 lab=vdd}
 C {lab_pin.sym} 920 440 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 880 440 0 0 {name=l40 lab=vbp}
-T {vbp reference: pmos 8u/3u at 5 uA; gm tail 24u/3u = 15 uA, CM source 4u/3u = 2.5 uA} 1050 400 0 0 0.2 0.2 {}
+T {vbp reference: pmos 8u/3u at 5 uA; gm tail 24u/3u = 15 uA, CM source 8u/6u, about 2.5 uA} 1050 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 440 0 0 {name=MCPS
 l=4u
 w=4u

@@ -199,7 +199,7 @@ C {lab_pin.sym} 920 630 0 1 {name=l51 lab=dp}
 C {lab_pin.sym} 920 690 0 1 {name=l52 lab=vss}
 C {lab_pin.sym} 920 660 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 880 660 0 0 {name=l54 lab=vtn}
-T {tune tn: I_T out of D, copy of the vtn reference (16u/12u) at its W/L with 4x its area (32u/24u): its current error reaches the input through R_S'/2} 1050 620 0 0 0.2 0.2 {}
+T {tune tn: I_T out of D, a copy of the vtn reference (tdac MN1, 32u/24u, two fingers: the same device), 4x the first cut's area: its current error reaches the input through R_S'/2} 1050 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 660 0 0 {name=MFPp
 l=12u
 w=12u
@@ -458,7 +458,7 @@ C {lab_pin.sym} 920 1730 0 1 {name=l129 lab=dn}
 C {lab_pin.sym} 920 1790 0 1 {name=l130 lab=vss}
 C {lab_pin.sym} 920 1760 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 880 1760 0 0 {name=l132 lab=vtn}
-T {tune tn: I_T out of D, copy of the vtn reference (16u/12u) at its W/L with 4x its area (32u/24u): its current error reaches the input through R_S'/2} 1050 1720 0 0 0.2 0.2 {}
+T {tune tn: I_T out of D, a copy of the vtn reference (tdac MN1, 32u/24u, two fingers: the same device), 4x the first cut's area: its current error reaches the input through R_S'/2} 1050 1720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1760 0 0 {name=MFPn
 l=12u
 w=12u

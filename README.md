@@ -4,9 +4,10 @@ snelltune is a tunable 2 MHz fifth-order Butterworth Gm-C low-pass filter on IHP
 devices, 3.0 to 3.6 V, -40 to 85 C), the baseband channel filter of one I or Q path of a zero-IF
 sub-GHz receiver. Its ten transconductors are one cell, tuned through an unbalanced current mirror
 (Gm = 2·a_i/R_S', a_i = 1 + R_T·sqrt(K/I_B)·(I_T − I_T0)); a 6-bit binary-weighted DAC sets I_T
-from a 10 uA reference, so the code moves the cutoff from about 0.8 to 3.5 MHz at typical. The
-sections run single pole, then the Q 1.62 biquad, then the Q 0.62 biquad, with floating cap_cmim
-integrating capacitors and one differential-difference CM feedback amplifier per integrator node.
+from a 10 uA reference, so the code moves the cutoff from 0.85 to 3.39 MHz at typical (tune
+bench, tt, extracted). The sections run single pole, then the Q 1.62 biquad, then the Q 0.62
+biquad, with floating cap_cmim integrating capacitors and one differential-difference CM feedback
+amplifier per integrator node.
 The whole filter runs on transistors, with the leaf cells and the high-Q biquad drawn and simulated
 from their extracted layouts.
 
@@ -49,8 +50,8 @@ worst corner's figure. Mismatch rows: 30 fixed-seed samples at tt, code 27. Best
 | function_tt, dB | -1 to 1 | -0.03 | (tt only) | met | filter | extracted |
 | function, dB | ≥ 40 | 48.5 | 46.5 (ss_cold) | met | filter | extracted |
 | startup, us | ≤ 20 | 1.62 | 1.96 (ff_hot) | met | startup | extracted |
-| model_cutoff, % | ≤ 3 | — | — | **pending** (model not built) | model | — |
-| model_noise, % | ≤ 20 | — | — | **pending** (model not built) | model | — |
+| model_cutoff, % | ≤ 3 | 0.35 | 0.44 (ss_cold) | met | model | model and extracted |
+| model_noise, % | ≤ 20 | 2.4 | 3.2 (ss_cold) | met | model | model and extracted |
 | range_low (stretch), MHz | ≤ 1.0 | 0.850 | (tt only) | met | tune | extracted |
 | range_high (stretch), MHz | ≥ 3.5 | 3.394 | (tt only) | missed (stretch, gates nothing) | tune | extracted |
 | stopband (stretch), dB | ≥ 44 | 48.1 | 46.1 (ss_cold) | met | tune | extracted |
@@ -79,14 +80,49 @@ configuration, whole; 30 to 38 minutes on 8 cores in two runs, with the same fig
 
 The crossings of the specification's ranges (ss at -40 C and 3.6 V; ff at 85 C and 3.0 V; ss
 transistors with bcs rhigh and MIM, ff transistors with wcs rhigh and MIM, both at 27 C and 3.3 V)
-are run outside CI by `make crossings`: every row met there, and no run needed ngspice's transient
-fallback for its operating point (`doc/crossings.md`).
+are run outside CI by `make crossings`: every binding and project row met there (the stretch range
+rows, locked at tt only, read outside their limits at some crossings), and no run needed ngspice's
+transient fallback for its operating point (`doc/crossings.md`).
 
-Everything not met or not built yet is in `signoff/pending`, which CI prints: the offset row (out
-of reach after three recorded attempts, `doc/failures.md`), the model and its two rows, the
-model-moving fault and the datasheet. The review of the plan's findings (R1 to R14) and what the
+Everything not met is in `signoff/pending`, which CI prints: only the offset row (out of reach
+after three recorded attempts, `doc/failures.md`). The review of the plan's findings (R1 to R14) and what the
 design does about them is `doc/review.md` (with the offset split and its budget, and the noise
 contributions); design failures met on the way are `doc/failures.md`.
+
+## The model
+
+`snelltune/model.py` is the filter on paper: ten equal transconductors on five integrator nodes,
+each node its total capacitance and the output conductances of the cells on it, each cell Gm(s) =
+Gm(I_T)·(rational fit of its parasitic poles and zeros). From it come the response at every code,
+THD and two-tone IM3 (the cell's third- and fifth-order terms carried through the sections), the
+input-referred noise (each cell's density carried to the output and back), and the offset and
+cutoff sigma (each cell's sigma, from its sensitivity to every device's threshold, current factor
+and resistor length and the kit's mismatch coefficients, carried through the filter). Its
+parameters come from block simulations that the command bench `model` (`snelltune/model_bench.py`,
+decks `benches/model/`) runs at the corner of each sign-off run, on the run's netlists (every drawn
+cell extracted): the tdac's I_T at the bit codes, one gm cell loaded as in the filter (Gm against
+I_T, Gm(f) from 10 kHz to 50 MHz, r_out, DC transfer, noise density, sensitivities), and each
+integrator node's capacitance from the nodes' impedance matrix in the whole filter (R14: the
+netlist's capacitors miss the gates and junctions). The same bench then runs the whole filter's AC
+and .noise at the model's best code; the model_cutoff and model_noise rows are the absolute
+differences.
+
+| Corner | Best code | fc model / transistors, MHz | noise model / transistors, mV | THD, dBc | IM3, dBc | offset sigma, mV | cutoff sigma, % |
+|---|---|---|---|---|---|---|---|
+| tt | 27 | 2.015 / 2.008 (0.35 %) | 0.303 / 0.310 (2.4 %) | -53.0 | -48.1 | 17.0 | 0.93 |
+| ss_cold | 37 | 1.989 / 1.981 (0.44 %) | 0.397 / 0.410 (3.2 %) | -64.8 | -60.6 | 23.3 | 0.91 |
+| ff_hot | 7 | 2.013 / 2.010 (0.16 %) | 0.239 / 0.243 (1.8 %) | -45.3 | -39.8 | 13.6 | 0.97 |
+
+Model bench of `signoff run signoff/snelltune.toml`, every drawn cell extracted; THD at 100 mV pk
+and 200 kHz, third and fifth harmonics (the thd bench reads -52.9, -65.4 and -45.2 dBc); IM3 of
+two 50 mV pk tones at 0.9 and 1.1 MHz. At codes 0 and 63 the model's cutoff lies within 2.6 % of
+the tune bench's at every corner (`doc/model_records.md`). The offset sigma at tt, 17.0 mV, was
+checked once against the offset bench's 30 samples (17.2 mV, tt, code 27, extracted). The cutoff
+sigma leaves out the bias and tdac cells' mismatch (common to all ten cells), the MIMs' and the
+3 nm width and length terms of the MOS: 0.93 % against the spread bench's 1.14 %. Records too long
+for CI come from the model: `make records` (THD and IM3 against amplitude, the response at every
+code, two large tones out of band) writes `doc/model_records.md` from a finished run, and `make
+plots` the datasheet's curves. The datasheet is `doc/datasheet.md`.
 
 ## Layout
 
@@ -105,8 +141,10 @@ wide-metal spacing). The picture of one gm cell is `doc/gm_layout.png`.
 The project needs `signoff`, the sign-off command installed on the project's machines (`signoff
 help`). Only its last line `SIGNOFF PASS` is signed off. Four configurations: `signoff/snelltune.toml`
 (kind models: the whole filter, every locked row; it includes `signoff/snelltune.limits.toml`, an
-equal copy of the specification's locked rows, and plants the circuit fault
-`tests/faults/gm_no_cc.patch`), and one of kind analog for each drawn cell with its own row:
+equal copy of the specification's locked rows, and plants two circuit faults:
+`tests/faults/gm_no_cc.patch`, C_C left out, caught by integrator_phase; and
+`tests/faults/gm_rs_half.patch`, R_S drawn at half its length, which moves the model's Gm against
+I_T, best code and cutoff and is caught by the cutoff row at ff_hot), and one of kind analog for each drawn cell with its own row:
 `signoff/gm.toml`, `signoff/cmfb.toml` and `signoff/bq_hq.toml` (which plants the layout fault
 `tests/faults/bq_hq_cap_swap.patch`). snelltune ends `SIGNOFF OPEN`, with what is open listed in
 `signoff/pending`; the three cell configurations end `SIGNOFF PASS`.
@@ -122,6 +160,8 @@ make test          # the tests: pytest, the layout rules, then signoff run on ev
 make layout        # the drawn cells into build/layout/ (also part of tune and test)
 make crossings     # outside CI: every block's bench and the tune bench at the four crossings
 make offset-split  # outside CI: the offset bench with mismatch on one device group at a time
+make records       # outside CI, after make test: the model's long records into doc/model_records.md
+make plots         # the datasheet's curves (doc/*.png) from the same run and records
 ```
 
 `make tune` and `make test` first install the Python packages that the code imports (numpy, scipy,
@@ -139,7 +179,9 @@ at the fixed code 27, the typical corner's best code with the drawn cells.
 deck a bench, with `fixture.inc` (the outside world: supply, 10 uA reference, 1 kohm differential
 source at vdd/2, 2 pF loads, code pins through 1 kohm) and `bestcode.inc` (the bisection for the best
 code) that the decks include, the post scripts, and the crossings' configuration and summary
-script; `snelltune/` the measurement code and the offset split; `tests/` their tests and the planted
-faults; `signoff/` the configurations and the pending list; `doc/` the review table, the failure
-notes, the interfaces, the crossings' record, the layout pictures, and `doc/design_review.rst`, the
+script, and `benches/model/` the model bench's decks; `snelltune/` the measurement code, the offset
+split, the model (`model.py`), its bench (`model_bench.py`) and records (`model_records.py`);
+`tests/` their tests and the planted faults; `signoff/` the configurations and the pending list; `doc/` the datasheet
+(`datasheet.md`, its curves and their generator `plots.py`), the model's records, the review table,
+the failure notes, the interfaces, the crossings' record, the layout pictures, and `doc/design_review.rst`, the
 cases of the plan's reviews.

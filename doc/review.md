@@ -21,7 +21,7 @@ signoff/pending with its figure.
 | R11 | The 2 MHz phase window is almost used up | Estimated wire loads on gm's inner nodes first (they took ff_hot to -1.58°), then C_C as cross-coupled halves (lead ∝ R_S·C_C, ×1.71 and ×0.54 over the corners against the flat lag); gm drawn, its wire loads left to extraction, C_C re-set on the extracted cell | gm_cell, every corner and crossing, schematic with wire loads and extracted | extracted: -0.29°, +1.42°, -1.46°; window used to 0.04 to 0.08° at each end, so the mirror group can take no more area |
 | R12 | Lower gm3 at the same I_B costs range or headroom | Not used as a lever | tune at every corner and crossing | ff_hot code 0 fc 1.77 MHz and ss_cold code 63 fc 3.03 MHz: the 2.0 MHz point stays inside the range everywhere (crossings: best codes 7 to 37) |
 | R13 | Scaling and tune current cannot reach 8 mV alone | The arithmetic written into the attempts; three whole designs tried (doc/failures.md); scaling not taken (÷1.5 at most, 17 → 12 mV) | offset, gm_cell, spread, noise, power for each attempt | best 17.2 mV; row pending as out of reach |
-| R14 | Node capacitance read from the netlist misses the gates and junctions | MIMs set from measured node responses; bq_hq's unit MIM (11.86u) set from its extracted nodes; the model (next) takes node totals from AC simulation | bq_hq_ac, every corner, extracted | f0 2.006 MHz at tt against 2.009 on the schematic |
+| R14 | Node capacitance read from the netlist misses the gates and junctions | MIMs set from measured node responses; bq_hq's unit MIM (11.86u) set from its extracted nodes; the model takes each node's total from the nodes' impedance matrix in the whole filter (AC, the run's corner and code) | bq_hq_ac, every corner, extracted; model bench, every corner | f0 2.006 MHz at tt against 2.009 on the schematic; model cutoff within 0.44 % of the transistors at every corner (nodes at tt: 7.11, 11.72, 4.24, 4.44, 11.22 pF) |
 
 The plan's minor points: the range_low stretch row is met at tt (fc_code0 0.85 MHz, tune bench); the
 split tails are in the offset table and in the .noise run; the phase budget is ±1.5°.
