@@ -11,8 +11,9 @@ that include them. In order:
   3. filter.sp    the five integrator nodes' impedance matrix at code 32 (a first look at the
                   nodes' capacitances, to place the cell's runs near the best code)
   4. cell.sp      the gm cell at I_T of that code: Gm(f), r_out, DC transfer, noise density, and
-                  the sensitivity of its offset and Gm to each device's threshold and current
-                  factor and to each resistor's length
+                  at the typical corner (the mismatch rows' corner) the sensitivity of its offset
+                  and Gm to each device's threshold and current factor and to each resistor's
+                  length
   5. filter.sp    at the model's best code: impedance matrix (the capacitances the model uses),
                   the response and .noise on transistors; once more if the best code moves
 
@@ -384,11 +385,14 @@ def main() -> int:
     code1 = mdl.best_code(fc_by_code(caps0, flat, 0.0), TARGET_HZ)
 
     # 4. the cell at I_T of that code
+    # the sensitivity runs only at the typical corner, where the specification holds its mismatch
+    # rows (at ss_cold they alone take 9 minutes)
+    mismatch = os.environ.get("SIGNOFF_PROCESS") == "tt"
     devs = gm_devices(netlist)
     kit = kit_mismatch()
     log = run_deck("cell", header("cell") + [f".param it={it_code[code1]:.6e} vcmc=0.85",
-                                             f".include {DECKS}/cell.inc",
-                                             f".include {DECKS}/cell.sp"] + sensitivity_block(devs) + [".end"], run)
+                                             f".include {DECKS}/cell.inc", f".include {DECKS}/cell.sp"]
+                   + (sensitivity_block(devs) if mismatch else []) + [".end"], run)
     vals = log_values(log, "modelcell")
     for key in ("cmc", "rout", "id0"):
         if key not in vals:
@@ -400,10 +404,11 @@ def main() -> int:
     g1, g3, g5 = mdl.fit_cubic(dc[:, 3], dc[:, 1], 0.25)
     nz = measure.read_columns(os.path.join(run, "noise.txt"), 2)
     s_w, f_k, alpha = mdl.fit_noise(nz[:, 0], nz[:, 1], 1e3, 10e6)
-    sens = read_sens(log)
-    if ("nominal", "gm") not in sens:
-        raise BenchError("cell: no nominal sensitivity run")
-    sig_os_cell, sig_gm_cell = cell_sigmas(devs, sens, kit)
+    if mismatch:
+        sens = read_sens(log)
+        if ("nominal", "gm") not in sens:
+            raise BenchError("cell: no nominal sensitivity run")
+        sig_os_cell, sig_gm_cell = cell_sigmas(devs, sens, kit)
     g_o = 1.0 / vals["rout"]
     gm_scale = shape.g0 / gm_code[code1]      # the cell run's Gm against the sweep's at that I_T
 
@@ -436,12 +441,10 @@ def main() -> int:
     thd = flt.thd(THD_AMPLITUDE, THD_FREQ, g3, g5)
     im3 = flt.im3(IM3_AMPLITUDE, IM3_TONES[0], IM3_TONES[1], g3)
     off = flt.offset_gain()
-    offset_in = np.sqrt(sum(v ** 2 for v in off.values())) * sig_os_cell
     sens_fc = {}
     for cell, *_ in mdl.CELLS:
         p = mdl.Filter(caps, shape, gm_code[code], g_o, {cell: 1.01})
         sens_fc[cell] = (p.cutoff(f_grid) / fc_model - 1) / 0.01
-    fc_sigma = np.sqrt(sum(v ** 2 for v in sens_fc.values())) * sig_gm_cell
 
     figures = {
         "code_best": code,
@@ -453,8 +456,6 @@ def main() -> int:
         "noise_err_pct": mdl.err_pct(vn_model, vn_total_tr),
         "thd_dbc": 20 * np.log10(thd),
         "im3_dbc": 20 * np.log10(im3),
-        "offset_mv": offset_in * 1e3,
-        "fc_sigma_pct": fc_sigma * 100,
         "gm_us": gm_code[code] * 1e6,
         "it_ua": it_code[code] * 1e6,
         "it_sum_err_pct": it_sum_err,
@@ -463,11 +464,14 @@ def main() -> int:
         "g3_ua_per_v3": g3 * 1e6,
         "vn_white_nv": np.sqrt(s_w) * 1e9,
         "f_corner_khz": f_k / 1e3,
-        "offset_cell_mv": sig_os_cell * 1e3,
-        "gm_sigma_cell_pct": sig_gm_cell * 100,
         "fit_mag_err_pct": fit_mag,
         "fit_phase_err_deg": fit_ph,
     }
+    if mismatch:
+        figures["offset_mv"] = np.sqrt(sum(v ** 2 for v in off.values())) * sig_os_cell * 1e3
+        figures["fc_sigma_pct"] = np.sqrt(sum(v ** 2 for v in sens_fc.values())) * sig_gm_cell * 100
+        figures["offset_cell_mv"] = sig_os_cell * 1e3
+        figures["gm_sigma_cell_pct"] = sig_gm_cell * 100
     for name in mdl.NODES:
         figures[f"c_{name}_pf"] = caps[name] * 1e12
     for name, value in figures.items():

@@ -110,12 +110,15 @@ differences.
 | Corner | Best code | fc model / transistors, MHz | noise model / transistors, mV | THD, dBc | IM3, dBc | offset sigma, mV | cutoff sigma, % |
 |---|---|---|---|---|---|---|---|
 | tt | 27 | 2.015 / 2.008 (0.35 %) | 0.303 / 0.310 (2.4 %) | -53.0 | -48.1 | 17.0 | 0.93 |
-| ss_cold | 37 | 1.989 / 1.981 (0.44 %) | 0.397 / 0.410 (3.2 %) | -64.8 | -60.6 | 23.3 | 0.91 |
-| ff_hot | 7 | 2.013 / 2.010 (0.16 %) | 0.239 / 0.243 (1.8 %) | -45.3 | -39.8 | 13.6 | 0.97 |
+| ss_cold | 37 | 1.989 / 1.981 (0.44 %) | 0.397 / 0.410 (3.2 %) | -64.8 | -60.6 | (23.3) | (0.91) |
+| ff_hot | 7 | 2.013 / 2.010 (0.16 %) | 0.239 / 0.243 (1.8 %) | -45.3 | -39.8 | (13.6) | (0.97) |
 
 Model bench of `signoff run signoff/snelltune.toml`, every drawn cell extracted; THD at 100 mV pk
 and 200 kHz, third and fifth harmonics (the thd bench reads -52.9, -65.4 and -45.2 dBc); IM3 of
-two 50 mV pk tones at 0.9 and 1.1 MHz. At codes 0 and 63 the model's cutoff lies within 2.6 % of
+two 50 mV pk tones at 0.9 and 1.1 MHz. The bench runs the sensitivities at tt alone, the corner of
+the mismatch rows; the figures in brackets come from one earlier run of the model bench with them
+at every corner (`signoff run signoff/snelltune.toml` on the working tree that became commit fd51cbb). At
+codes 0 and 63 the model's cutoff lies within 2.6 % of
 the tune bench's at every corner (`doc/model_records.md`). The offset sigma at tt, 17.0 mV, was
 checked once against the offset bench's 30 samples (17.2 mV, tt, code 27, extracted). The cutoff
 sigma leaves out the bias and tdac cells' mismatch (common to all ten cells), the MIMs' and the

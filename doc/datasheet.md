@@ -114,10 +114,12 @@ model, with its parameters from extracted cells; run: `signoff run signoff/snell
 | Corner | Best code | fc, MHz (transistors) | THD, 100 mV pk, 200 kHz, dBc | IM3, two tones of 50 mV pk at 0.9 and 1.1 MHz, dBc | Noise, 10 kHz to 2 MHz, mV (transistors) | Offset sigma, mV | Cutoff sigma/mean |
 |---|---|---|---|---|---|---|---|
 | tt | 27 | 2.015 (2.008) | -53.0 | -48.1 | 0.303 (0.310) | 17.0 | 0.0093 |
-| ss_cold | 37 | 1.989 (1.981) | -64.8 | -60.6 | 0.397 (0.410) | 23.3 | 0.0091 |
-| ff_hot | 7 | 2.013 (2.010) | -45.3 | -39.8 | 0.239 (0.243) | 13.6 | 0.0097 |
+| ss_cold | 37 | 1.989 (1.981) | -64.8 | -60.6 | 0.397 (0.410) | (23.3) | (0.0091) |
+| ff_hot | 7 | 2.013 (2.010) | -45.3 | -39.8 | 0.239 (0.243) | (13.6) | (0.0097) |
 
-Against the transistors: THD -52.9, -65.4, -45.2 dBc (thd bench); offset sigma 17.2 mV at tt
+The bench runs the sensitivities at tt alone, the corner of the mismatch rows; the figures in
+brackets come from one earlier run of the model bench with them at every corner (`signoff run
+signoff/snelltune.toml` on the working tree that became commit fd51cbb). Against the transistors: THD -52.9, -65.4, -45.2 dBc (thd bench); offset sigma 17.2 mV at tt
 (offset bench, 30 samples, code 27), the model's 17.0 mV checked once against it; cutoff
 sigma/mean 0.0114 at tt (spread bench), against the model's 0.0093, which leaves out the bias and
 tdac cells' mismatch (common to all ten cells), the MIMs' and the MOS width and length terms. The

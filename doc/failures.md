@@ -224,3 +224,7 @@ owner's.
   for errors and for the transient fallback.
 - **Control-block values came out empty.** Cause: `let const.x = ...` makes no new vector in the
   const plot, only assigns to one that exists. Fix: the vectors are made in const first (`let gb = 0`).
+- **CI took 43 minutes with the model bench** (clean-clone `.ci/run`, 8 cores; snelltune's spec
+  group 28 minutes). Cause: signoff starts the command bench after the deck benches, and at ss_cold
+  it ran 15 minutes, 9 of them the sensitivity runs. Fix: the sensitivity runs (offset and cutoff
+  sigma) only at tt, the corner of the specification's mismatch rows.
