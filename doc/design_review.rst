@@ -372,3 +372,447 @@ R14, node capacitance read from the netlist misses gates and junctions
    bq_hq's unit MIM again from its extracted nodes (unit 11.86u: f0 2.006 MHz at code 28 against
    2.009 MHz on the schematic, bq_hq_ac bench, tt). The model that must take the node totals from
    an AC simulation comes next, with its rows model_cutoff and model_noise.
+
+Review of the plan for the offset with the power budget
+=======================================================
+
+The plan under review
+---------------------
+
+The offset row (8 mV sigma, tt, 30 samples) reads 17.2 mV on the landed design (offset bench, tt,
+code 27, every cell extracted). The review after the specification was built (R15, R22) left three
+levers: whole-cell scaling by k, overdrive at a fixed pole, and a lead that follows the corner-flat
+lag of the mirror. The plan below takes the first and the third together; the second is a record.
+
+Numbers marked "scratch" come from runs outside the project (``/work/scratch``), each one ngspice
+process: ``signoff sim`` of the project's benches with ``--schematic``, where the "schematic" of gm
+is the extracted netlist of the drawn gm cell (``signoff extract signoff/gm.toml gm``) with the
+change edited into its text (so the wire loads are the drawn cell's), and bias, tdac, cmfb and
+bq_hq are schematic. "Model" numbers are the model bench (``signoff sim signoff/snelltune.toml
+model --corner tt --schematic``) on such a netlist: its offset is the sum of each device's
+sensitivity times the kit's sigma (it read 17.01 mV on today's cell against the offset bench's
+17.2 and 17.4 mV). No file of the project was changed for these runs.
+
+1. Whole-cell scaling, k = 2 (R15, R22). Every device of gm at twice its width at the same
+   length (the matched rows with twice the fingers of the same finger), R_S and R_T at twice the
+   width (half the resistance), C_C at twice the area, the tails 30 uA a side. The tune devices
+   become 2:1 copies of the tune references: tdac and bias keep I_LSB = 0.5 uA and their reference
+   devices, each gm side takes 2·I_T and 2·I_T0. Every pole and every ratio stays; Gm doubles, so
+   the integrating node totals double (lp1 14.62 pF; bq_hq C1 23.64 and C2 9.02 pF; bq_lq C1 9.02
+   and C2 23.64 pF, of which the 2 pF a side load is still 1 pF differential), and the gm_cell
+   bench's target Gm and load become 184 uS and 0.6 pF. k = 2 rather than 2.2: integer copy
+   ratios, and the power below. Scratch, k = 2 alone: model offset 11.65 mV (17.01 at k = 1);
+   model noise 0.216 mV; tune at tt: best code 25, stopband 49.2 dB, peaking 0.32 dB; supply
+   current at the operating point 3.15 mA at 3.3 V (10.4 mW, two gm instances in parallel for
+   each gm, cmfb, bias and tdac unchanged). This is attempt 4.
+
+2. Overdrive at a fixed pole (attempt 5, a record): the mirror group at 1.3 times the overdrive
+   (W/L / 1.69, W·L / 1.3) and R_T x 1.3, so that C_G·(R_T + 1/gm3) holds; by hand x0.88 on the
+   mirror group's share, less the R_T term's growth. Scratch on the k = 2 cell.
+
+3. C_C moved to the output's fixed CM paths: the lead that follows the lag (attempt 6). Each
+   output has two DC paths that carry no differential signal: the fixed CM source (MCS on vbp,
+   its cascode MCC on vcp) and the CM trim (MTR on cmc, its cascode MTC on vcn). The cascodes'
+   sources, cs (MCS-MCC) and tr (MTR-MTC), are low-impedance nodes (1/gm of the cascode) with no
+   signal of their own, and a current injected into either leaves the cascode's drain at the
+   output. C_C becomes four equal MIMs a cell: from inn to cs_p and to tr_p (outp's paths), from
+   inp to cs_n and to tr_n. Into the output flows s·C_C·v(other input), so with C_S the two
+   capacitors of one side::
+
+       Gm(s) = Gm·(1 - s·tau_m) + s·C_S/2,   lead tau = C_S/(2·Gm).
+
+   At the best code Gm = 2·pi·fc·C_node, so the lead at fc is a ratio of MIMs (C_S over the
+   integrating capacitance), flat over the corners as the mirror's lag is; in the gm_cell bench,
+   where Gm is held at its target, it follows the MIM corner (+-10 %). The cross-coupled C_C across
+   R_S (sp to inn, sn to inp) goes. Why not a simpler node: the cascode sources of the signal
+   paths (x8 under MC7', z2 under MPC2) swing with the path's own signal, in phase with the input
+   that must feed them, by Gm/gm_c; a C_F of 0.6 pF from inp to x8p led by +0.66 deg tt, +1.15
+   ss_cold, +0.22 ff_hot (scratch, k = 1): a_i-dependent, no use.
+   Scratch, k = 1 cell: lag without C_C -2.64 deg tt, -2.61 ss_cold, -2.74 ff_hot; 0.6 pF into cs
+   alone with the path as today (2.5 uA, MCC 2u/1u): +2.09, +2.33, +1.90 deg of lead (the ratio
+   ss_cold/ff_hot 1.23 is the MIM corners' 1.1/0.9); with the path at 5 uA and MCC 10u/1u: +2.29,
+   +2.56, +2.08.
+
+4. The fixed CM path at a higher current, with wide cascodes. Each C_C sees the cascode's 1/gm_x in
+   series: above f_x = gm_x/(2·pi·C_C) its load on the driving node fades and its current gains an
+   in-phase part, both of which raise ``|H|`` in the stopband. With C_C into cs alone at 1.18 pF and
+   the path at 5 uA, 6 MHz attenuation fell from 48.1 to 42.3 dB (tune, tt, scratch, k = 1, the
+   mirror of item 5). Fix: C_C split over cs and tr (the same current serves both cascodes), the
+   path's current I_X at 6 uA a side at k = 1 (12 uA at k = 2, against 2.5 and 5 today), MCC and
+   MTC wide and short (20u/1u at k = 1) so that f_x >= 30 MHz; the trim carries I_X (its W/L
+   scaled with its current, so cmc's balance level stays). Scratch, k = 1, item 5's mirror,
+   C_C 4 x 0.655 pF: stopband 47.6 dB at tt, phase +0.20 tt, +0.45 ss_cold, -0.19 ff_hot.
+
+5. The mirror group M3, M7, M7' at four times the area at the same W/L (k = 1: 3u/3u fingers for
+   1.5u/1.5u), since its lag is flat and C_C now cancels a flat lag. Scratch, k = 1: lag without C_C
+   -4.88 tt, -5.13 ss_cold, -4.80 ff_hot; with C_C into cs alone 1.18 pF: -0.51, -0.33, -0.82.
+   Model offset of k = 2 with items 3 to 5 (C_C into cs alone, the path at 5 uA): 7.20 mV, with
+   this split a cell (model's device breakdown): M3 34 %, PMOS output mirrors 20 %, M7 and M7' 17
+   %, fn (I_T0 out of G) 10.5 %, trims 5 %, the rest 13 %.
+
+6. Further levers from that breakdown, each to be taken only where its run holds: the PMOS output
+   mirrors MP1, MP2 at twice the length at the same width (the V_T part of their current error
+   halves twice over; the y pole slows, MP's V_dsat rises by sqrt(2): headroom at ss_cold 3.0 V);
+   fn at twice the length with its reference MDFN in bias (the same); M3 above four times.
+   Estimate with the first two: about 6.3 mV (model arithmetic, not run).
+
+7. R17 (the 2.0 MHz point at least 10 codes from either end of the range): scratch, k = 2 with
+   items 3 to 5: best codes 32 tt, 39 ss_cold, 16 ff_hot; fc at code 0 0.73, 0.20, 1.48 MHz;
+   code 63 3.54, 3.67, 3.68 MHz. The mismatch benches' fixed code is written again from tt's
+   best code.
+
+8. R16 (margins). CM loops: the C_C of the next cells adds CM capacitance to each node (it goes
+   from the node to a low-impedance node), so the node-dominant pole falls: scratch, k = 2 with C_C
+   into cs: pm_deg 82 to 104 deg at tt, 81 to 103 at ff_hot, pm_edge 81 to 82 (against 56.1 today).
+   Phase: within +-0.5 deg at the three corners in the scratch runs above (aim +-1.2 deg).
+
+9. Power and area (R22): supply at tt about 10.4 mW (item 1) plus the CM path's extra 7 uA a side
+   at k = 2, about +0.46 mW: about 10.9 mW (cap 11.4 mW). Area, by hand: gm cell about 2.3 times
+   today's 11,904 um2 (devices twice as wide, mirror four times, C_C 4 x about 1.3 pF), ten of them
+   about 0.27 mm2; integrating MIMs about 80 pF; the whole filter about 0.5 mm2 (budget 0.65).
+
+10. What changes with it: gm schematic and layout; bq_hq's layout (four larger gm cells, a unit
+   MIM array twice the size); lp1 and bq_lq MIM values; bias (if fn's L changes; and I_T0 if the
+   range needs it); the benches' stand-ins of the gm's devices (cmfb_cell's CM source and trims,
+   tdac_cell's copies, the model's cell fixture and target); the planted faults re-cut against the
+   new files (C_C left out; R_S at half its length; C1's halves not anti-parallel). The model's
+   cutoff differs from the transistors' by 8.4 % (k = 1) and 10.1 % (k = 2) with C_C at cs (model
+   bench, tt, scratch): its node capacitances and the cell's Gm(f) are taken on fixtures that do
+   not hold the new load of C_C on the driving node; the model must learn that load.
+
+Expected: offset about 6.3 to 7.2 mV (model; the row's 30 fixed seeds are uncertain by about
++-13 %), noise about 0.21 mV at tt, THD unchanged (I_B·R_S' and the cell's cubic are those of
+today's cell), power about 10.9 mW.
+
+How the review was done
+-----------------------
+
+By reading the specification and its locked rows, the architecture's blocks and budgets, the earlier
+findings R1 to R22, the tool notes, section 4 (frequency analysis) of "Enhanced wide range tunable
+CMOS transconductor for signal processing", the README, ``doc/review.md``, ``doc/failures.md``,
+``doc/interfaces.md``, ``doc/crossings.md``, this file's earlier rounds, the plan above and its
+scratch tools (``mkvar.sh``, ``cfsplit.py``, ``cspath2.py``, ``mirror.py``, ``scale.py``, ``k2.py``,
+``mim2.py``, ``sensbreak.py``), the gm, cmfb and bias netlists, the benches (gm_cell, tune,
+bestcode, cmloop, cmfb_cell, startup, offset, spread, noise, the model's decks) and
+``snelltune/model.py`` and ``model_bench.py``; and by short scratch runs outside the project, at
+most three ngspice processes at a time, one thread each. No project file other than this one was
+changed. Every scratch netlist starts from the drawn gm cell's extracted netlist, edited in its
+text:
+
+- netlist A, the plan at k = 1: the plan's own k = 1 netlist (items 3 to 5: M3, M7, M7' fingers at
+  3u/3u; C_C as four 20.9u x 20.9u MIMs, 0.655 pF each, inn to cs_p and tr_p, inp to cs_n and tr_n,
+  4 fF of bottom plate on each input; the CM path at 2.4 times its current, MCS 8u+11.2u/6u, trim
+  2u+2.8u/2u, MCC and MTC with a 20u/1u device in parallel), copied, not re-made;
+- netlist B, the plan at k = 2: A as two instances in parallel for each gm, the integrating MIMs
+  doubled (m = 2), the gm_cell bench at 184 uS and 0.6 pF; the mismatch benches' fixed code
+  re-written to B's tt best code, 31;
+- netlist B', the same plan scaled inside the cell (every MOS and rhigh width x2, MIM sides and
+  extracted wire loads x1.41, ``scale.py``), for the model bench, which reads one cell's devices and
+  stops on two instances ("gm: fewer devices than the cell has");
+- netlist C, B with its integrating MIMs re-fitted by hand: each MIM less 0.752 pF for each gm input
+  on its node (the C_C load measured in case 5): lp1 43.31u, bq_hq unit 11.43u for C1 and 10.47u for
+  C2, bq_lq 31.57u and 56.2u. A hand re-fit from one cell's input admittance, not a fit to the
+  sections' responses; C with the fixture's iref at 9 uA and at 11 uA; C with R_S at half its length
+  (the planted fault's slip);
+- netlist D, B with the trim's added part (2.8u/2u on cmc) replaced by a fixed sink of 4u/12u on vfn
+  (a quarter copy of bias's MDFN, 3.5 uA), so that cmc carries today's trim area times k;
+- netlist F, today's cell, unchanged;
+- the cmfb_cell bench edited for the plan at k = 2 (E): CM source 38.4u/6u, its cascode 4u/1u and
+  40u/1u, trim cascode 4u/2u and 40u/1u, trim 9.6u/2u, the open-loop copy's trims 9.6u/2u; node
+  cases 0.14, 2.44 and 6 pF, recovery on 6 pF.
+
+Two small decks of the review's own, built from the gm_cell bench's fixture at its best code with
+cmc balanced: ``yin`` (the cell's input admittance at 2 MHz, differential as the equivalent floating
+capacitance and conductance, common mode per side, and the CM current passed to the outputs) and
+``hr`` (the operating point: node voltages, and vdss and current of the added devices). The startup
+bench was also run with vtn and vtp written and a 60 us window (C and F).
+
+Runs (bench, corner, netlist): gm_cell tt, ss_cold, ff_hot and the four crossings (B); gm_cell
+ss_cold, ff_hot (D); tune tt, ss_cold, ff_hot (B); tune tt, ss_cold, ff_hot, ss_cold_3v6,
+ff_hot_3v0, ss_rc_bcs, ff_rc_wcs (C); tune ff_hot with iref 9 and 11 uA (C); tune and thd ff_hot (C
+with R_S at half length); power tt (B, C); cmloop tt, ss_cold, ff_hot (B), ss_cold (D); cmfb_cell
+tt, ss_cold, ff_hot (E); offset and spread tt, 30 seeds (B); thd ff_hot (B); filter ss_cold, ff_hot
+(B), tt (C); startup ss_cold, ff_hot (B), ff_hot with vtn and vtp (C, F); model tt, ss_cold, ff_hot
+(B'); yin tt, ss_cold, ff_hot (A, F); hr ss_cold, ff_hot (A). The noise bench at ss_cold (B) did not
+finish (case 8), and D's cmloop ended at code 0 (case 1). Not run: the offset split by group (the
+model's per-device breakdown stands in for it), thd at tt and ss_cold, cmloop on C and at the
+crossings, startup at the crossings, item 2 (attempt 5) and item 6's levers, bq_hq_ac, any layout or
+extraction. The figures marked "hand" are estimates from the runs' numbers. The machine was shared
+with other runs throughout.
+
+The plan's figures at k = 2 (the model offset 7.20 mV, item 7's best codes, item 8's margins) were
+made on a netlist with C_C into cs alone and the path at twice its current, not on the plan's own
+form (items 3 to 5 with C_C split over cs and tr and the path at 2.4 times), which no run of the
+plan simulated at k = 2. The cases below are on that form. In order of risk:
+
+1. The CM loops miss 55 degrees at ss_cold
+------------------------------------------
+
+Netlist B, cmloop bench, five loops at the best code and at codes 0 and 63:
+
+=========== ======== ======== ======== ======== ======== =============================
+Corner      lp1 n    hq n1    hq n2    lq n1    lq n2    pm_edge (codes 0, 63)
+=========== ======== ======== ======== ======== ======== =============================
+tt          81.0     59.7     92.7     55.1     92.5     54.3 (lq n1, code 0)
+ss_cold     81.0     59.3     92.7     53.9     93.0     53.0 (lq n1, code 0)
+ff_hot      80.4     58.8     92.5     55.5     92.0     55.4
+=========== ======== ======== ======== ======== ======== =============================
+
+The locked row cmfb_pm (at least 55 deg) is missed at ss_cold, met by 0.06 deg at tt and 0.48 at
+ff_hot; R16's aim of 60 deg is missed by both n1 loops at every corner. Today's figures are 56.9,
+57.2 and 56.1 deg; the plan's "82 to 104 deg" came from the other netlist. The n1 loops cross unity
+at 10.2 to 11.6 MHz. Two causes, the first of item 4, the second of item 3:
+
+- The trim carries I_X, so its gate on ctl grows by 2.4 x k = 4.8: an n1 node's ctl drives six trims
+  of 9.6u/2u (115 um² of gate) against six of 2u/2u (24 um²) today, and ctl's own pole falls towards
+  the crossing.
+- The C_C passes each node's CM into the next node: the cell's CM input capacitance is 1.34 pF a
+  side at k = 1 (yin, A, tt; 1.47 ss_cold, 1.21 ff_hot; today 21 fF), and 1.31 pF of it leaves at
+  the outputs as CM current. n1 and n2 of each biquad so form a CM loop of their own, positive, of
+  gain about (2.62/3.0)·(2.62/5.0) ≈ 0.45 at k = 2 above n2's own crossing (1.2 to 1.5 MHz) (hand),
+  which lowers n1's effective CM capacitance and raises its crossing.
+
+The replica cannot see the second cause: cmfb_cell with the plan's stand-ins (E) reads 70.6 deg at
+2.44 pF with three cells at ss_cold where the filter's lq n1 (about 3 pF a side) reads 53.9, and its
+row (cmfb_replica_pm, 0.2 to 2.5 pF) reads 22.0 deg at ss_cold, 21.2 at tt and 20.3 at ff_hot, in
+its 0.14 pF case, a node that no longer exists in the filter (every node now carries at least 2.7 pF
+a side of C_C; the two-input node bq_hq n2 about 5.4 pF, bq_lq n2 about 4.7 pF with the load).
+
+Fix in the plan: keep the trim at k times today's (2u/2u a finger, gate load on ctl x2) and carry
+I_X's extra in a fixed sink on a bias line beside it in tr (MTC's gm stays, the balance level of cmc
+stays). Netlist D does this with a 4u/12u copy on vfn: cmloop at ss_cold, best code 38, reads 87.3
+(lp1 n), 81.6 (hq n1), 93.9, 78.8 (lq n1) and 95.0 deg, unity 5.1 to 5.8 MHz for the n1 loops; cmc
+balances at 0.893 V at ss_cold and 0.735 V at ff_hot (B: 0.896 and 0.736; gm_cell, D), phase
+unchanged (+0.42, -0.21 deg). D changes the trim alone, so the ctl's gate load was the larger cause;
+the coupling stays (the n1 loops 6 to 9 deg below lp1's). Its code-0 pass at ss_cold then lost its
+operating point (gmin and source stepping failed, a transient operating point, and signoff's 30
+minute limit), so the fix is shown at the best code only and must be run at codes 0 and 63 and at
+the corners and crossings before it is taken. The vfn sink's mismatch is about a quarter of the trim
+part it replaces (hand, case 4). The cmfb_cell row needs stand-ins of the new trims and node range
+(about 2.5 to 6 pF), and since it cannot see the coupling of the nodes, the loops are judged on the
+filter (cmloop) at every corner and crossing. Shown by: cmloop at every corner and crossing, codes
+0, best and 63; cmfb_cell with the new stand-ins.
+
+2. Power and the range share the last 0.3 mW
+--------------------------------------------
+
+Power bench at tt: 12.004 mW on B (best code 31), the locked 12 mW row missed; 11.106 mW on C (best
+code 27), met, 0.29 mW under the plan's cap of 11.4 mW. The plan's 10.9 mW starts from 3.15 mA "at
+the operating point", which is the ten gm cells alone (10 x 2 x 157.7 uA, the gm_cell bench's
+i_cell_ua for today's cell); the cmfb, bias and tdac cells draw about 0.37 mA more (1.2 mW). The
+supply also moves with the best code, since each output carries a_i²·I_B: B's four codes above C
+cost 0.9 mW. The re-fit of the MIMs is therefore a condition of the power row, and the range's fix
+(case 3) costs about 0.14 mW for each LSB of I_T0 (hand: fp's 2·I_LSB a side and tp's one code more,
+both sides, ten cells, with the tdac). Fix: write power(k) with every cell and at the re-fitted best
+code into the plan (item 9), and hold the CM path's extra current to what case 1's fix needs; any
+further current (a boost for case 7, I_T0 for case 3) comes out of the same 0.3 mW. Shown by: the
+power bench at tt on each candidate, with its best code.
+
+3. The 2.0 MHz point is nine codes from the bottom at ff_hot once the MIMs are re-fitted
+-----------------------------------------------------------------------------------------
+
+The plan's R17 figures (16 at ff_hot) come from MIMs not re-fitted for the C_C's load (case 5),
+which hold every best code 3 to 5 codes high. Tune bench:
+
+================== ========= ======= ============ ============= =============
+Corner             B: code   C: code C: fc code 0 C: fc code 63 C: fc at best
+                                     (MHz)        (MHz)         (MHz)
+================== ========= ======= ============ ============= =============
+tt                 31        27      0.808        3.967         2.0005
+ss_cold            38        35      0.221        4.086         1.984
+ff_hot             14        9       1.665        4.126         1.989
+ss_cold_3v6        (not run) 35      0.224        4.102         1.988
+ff_hot_3v0         (not run) 10      1.655        4.113         2.016
+ss_rc_bcs          (not run) 14      1.425        4.571         2.015
+ff_rc_wcs          (not run) 35      0.428        3.209         2.000
+ff_hot, iref 11 uA           8       1.674        4.281         1.986
+ff_hot, iref 9 uA            11      1.648        3.928         2.011
+================== ========= ======= ============ ============= =============
+
+At ff_hot the point is 9 codes from code 0 (8 with iref 10 % high); R17 asks for 10 at every corner
+and crossing. A reference 10 % low moves it up (11 codes), not down: a lower I_B lowers gm1 and the
+fixed part of Gm, so a higher a_i is needed. The top is far (ss_cold 35 of 63, fc at code 63 above
+3.9 MHz everywhere but ff_rc_wcs, 3.21). Fix: move every code up together by I_T0 (30 or 31 LSB
+against 28: ff_hot about 11 to 12, ss_cold 37 to 38, tt 29 to 30 with a_i unchanged at each best
+code, the range_low stretch row about 0.7 MHz at tt; hand), at 0.14 mW an LSB (case 2); or by a
+higher R_S, which costs no tune current but puts the typical best code above balance, and each code
+there costs about 0.2 mW at the outputs (a_i²·I_B), so it does not fit case 2. The mismatch benches'
+fixed code is C's 27, today's, and moves with I_T0. Shown by: tune at every corner and crossing, and
+at ff_hot with iref at 11 uA.
+
+4. The offset: 7.43 mV, met by 7 %
+----------------------------------
+
+Offset bench on B, tt, code 31, 30 seeds: 7.43 mV (limit 8 mV). The model bench on B' reads 7.23 mV
+(the plan's 7.20 was the other netlist). The model's per-device breakdown of B', grouped by role
+(filter sigma, share of the variance): M3 4.17 mV (33 %), PMOS output mirrors 3.24 (20 %), M7 and
+M7' 2.97 (17 %), fn 2.31 (10 %), input pair 2.29 (10 %), trim 1.80 (6.2 %), tp 0.82, tails 0.78, tn
+0.55, fp 0.37, CM source 0.22, R_T 0.09 mV. A 30-sample sigma is uncertain by about +-13 %, so at a
+true 7.2 to 7.4 mV one fixed draw in five reads above 8 mV; a landing must hold 8 mV on its own 30
+seeds, and every later device change re-draws them. The trim's share grew with I_X (error current x
+sqrt(2.4)); case 1's fix takes it to about 1.2 mV and the filter to about 7.1 mV (hand: the vfn sink
+at 4u/12u has about a quarter of the 2.8u/2u trim part's error current). Item 6's levers (MP1, MP2
+and fn at twice the length, about 6.3 mV by the plan's arithmetic) were not run; each adds a pole
+(y) or capacitance on G and must be run on the gm_cell phase at every corner and crossing before it
+counts. Fix: take item 6 or M3 alone above four times (M3 is a third of the variance) to reach 6.5
+mV or less, so that the row does not hang on one draw; re-check the fixed code. Shown by: the offset
+bench at tt (30 seeds) and the split by group after each change.
+
+5. What C_C does to the node it loads
+-------------------------------------
+
+Input admittance of one cell at 2 MHz, at the gm_cell bench's best code (yin, k = 1; the plan at k =
+2 doubles every figure):
+
+=========== =============== ============== =============== ============== ===============
+Corner      DM C, today     DM C, plan     DM G, today     DM G, plan     CM C a side,
+            (fF, F)         (fF, A)        (uS, F)         (uS, A)        plan (fF, A)
+=========== =============== ============== =============== ============== ===============
+tt          316             692            0.031           0.600          1339
+ss_cold     361             751            0.045           0.647          1470
+ff_hot      274             634            0.019           0.534          1208
+=========== =============== ============== =============== ============== ===============
+
+Each gm input adds 0.38 pF of DM capacitance (0.75 pF at k = 2) to its driving node; with two inputs
+on lp1's node, both bq_hq nodes and bq_lq n1, and one on bq_lq n2, the totals move by 3 to 17 % and
+unequally (bq_hq's Q about -5 %, bq_lq's +6 % by hand if nothing is re-fitted). The re-fit of
+netlist C (each MIM less 0.752 pF a gm input) gives peaking 0 to 0.011 dB and shape errors 0.13 to
+0.23 dB at the three corners and four crossings, and brings the tt best code back to 27; B,
+unfitted, read 0.34 to 0.40 dB. The re-fit must be done on the sections' responses (R14), not from
+this hand subtraction.
+
+The C_C's current sees the cascode's 1/gm_x in series, so the load has a conductance,
+omega²·C_C²/gm_x: 0.60 uS a gm input at tt (k = 1), twenty times today's. On a node it acts as a
+lead of G/(omega·C) (hand, tt): lp1 n 0.75 deg, bq_hq n1 0.46, bq_hq n2 1.21, bq_lq n1 1.21, bq_lq
+n2 0.23 deg, on top of the cell's own +0.17 deg. The gm_cell bench, which reads Gm against the input
+pins' voltage, does not see it, so the row integrator_phase no longer holds the integrators' phase:
+two of them sit at about +1.4 deg. The ratio G/C of the input moves only from 0.867 to 0.843 uS/pF
+over the corners (it follows the MIM and gm_x together), so this lead is flat and the re-fit takes
+it up: the shape holds in C. It matters for R18 (the tuner's replica must be loaded as the filter's
+nodes are) and for the model (case 6). Stopband at 6 MHz: B 47.2, 48.0 and 47.6 dB at tt, ss_cold
+and ff_hot; C 46.5, 47.4, 46.7, and 47.3, 46.2, 46.1, 46.9 dB at the four crossings (stretch row at
+least 44; today 48.1 at tt and 46.1 at ss_cold): the worst corner's figure is unchanged and the
+stretch row holds. Selectivity (filter bench, function row at least 40 dB): 48.2 dB ss_cold and 48.0
+ff_hot (B), 46.8 dB tt (C); pass gain -0.03 dB at tt (C). Fix: re-fit the MIMs to the sections'
+measured responses; add the node's conductance to the gm_cell figure or judge the integrator's phase
+on the section (bq_hq_ac) as well. Shown by: tune (shape) at every corner and crossing; bq_hq_ac.
+
+6. The model agrees within 3 % by a quarter of a per cent
+----------------------------------------------------------
+
+Model bench on B' (MIMs not re-fitted): model_cutoff 2.70 % at tt, 2.50 % at ss_cold, 2.75 % at
+ff_hot (row at most 3 %; today 0.16 to 0.44 %), and the model is high at every corner (2.018 vs
+1.969 MHz at ss_cold's code 38). model_noise 3.4, 3.1 and 3.5 %. The fit of the cell's Gm(f) is good
+(0.55 % and 0.11 deg at tt), so the plan's 8.4 and 10.1 % are not this netlist's. What is left is
+most likely (a reading of the code, not a run) what the model drops: ``node_capacitance`` keeps
+Im(Y_mm) only, so the input conductance of case 5 (a lead of up to 1.2 deg a node, a lower Q in both
+biquads) is missing from the model's filter, which predicts a higher Q and cutoff. What the model
+must learn: each node's conductance from the same impedance matrix (Re of Y_mm less the self-loading
+cells' Gm, at the matrix's frequencies), or each cell's input admittance from the cell fixture (C_in
+and G_in against f), carried into the node equations; and the CM injection of case 1 is not needed
+for the DM model. Its test takes a known lossy node both ways. Shown by: the model bench at every
+corner on the re-fitted netlist.
+
+7. The tune bus at start-up: twice the gates
+--------------------------------------------
+
+At k = 2 each gm side copies 2·I_T and 2·I_T0 from references that stay as they are, so vtn and vtp
+carry twice the gates (R19's 57 pF on vtn becomes about 114 pF). Startup bench at ff_hot, vtn and
+vtp written: on C (code 9) every CM node is within 50 mV 1.53 us after the ramp (the locked row
+holds), but vtn is within 5 mV (about 0.1 LSB) of its final value only after 23.0 us and vtp after
+27.7 us; today's cell (F, code 5) reads 1.99, 15.4 and 18.5 us. The project's own start-up figure,
+which R20 ends with the tune bus, then misses 20 us. Fix: the boost current of R20 sized for the
+doubled gates, counted in case 2's power (it acts only at start-up and wake). Shown by: the startup
+bench with the tune-bus condition at every corner.
+
+8. The noise bench does not finish at k = 2
+-------------------------------------------
+
+The noise bench at ss_cold on B found its code (38) in five minutes on KLU, then did not finish its
+.noise on the default solver within signoff's 30 minutes ("not measured"); the extracted k = 2 cell
+has twice the fingers, as B has, and a check that cannot run fails. The row itself holds: the model
+bench's own transistor .noise (B', one cell's devices) reads 0.205 mV at tt, 0.262 at ss_cold and
+0.165 at ff_hot (row 0.8 mV), model within 3.1 to 3.5 %. Fix: time the noise bench on the k = 2
+netlist at ss_cold before the layout work and make its .noise operating point fast (R14's fix was
+KLU, which .noise cannot use); keep CI within its 30 minute aim with the model bench's growth. Shown
+by: the noise bench at every corner, with its run time.
+
+9. The planted faults after the change
+--------------------------------------
+
+- R_S at half its length (C, ff_hot): code 0 tunes to 2.1685 MHz, outside 1.94 to 2.06 MHz, so the
+  cutoff row still catches it, by 0.11 MHz; the thd row does not (-40.08 dBc against -40), and the
+  stretch stopband reads 43.7 dB. Case 3's fix lowers code 0's cutoff at ff_hot by one step for each
+  LSB of I_T0 (0.052 MHz, the fault run's mean step): at 30 LSB about 2.06 MHz, at 31 about 2.01
+  (hand), so the fault slips with the fix. It is re-run after case 3's fix and re-aimed (a larger
+  slip, or another figure of the model); the design is not moved to catch it.
+- C_C left out: the patch must take out the four MIMs on cs and tr (today it takes the two across
+  the inputs and sources). Without them the lag reads -4.8 to -5.1 deg at k = 1 (the plan's scratch
+  runs; not run here), far outside integrator_phase: held, after the re-cut.
+- C1's halves not anti-parallel (layout): re-cut against the new bq_hq; not run here.
+
+10. Cases that held
+-------------------
+
+- The moved C_C's lead (gm_cell, B): +0.17 deg tt, +0.42 ss_cold, -0.21 ff_hot; +0.44 at ss, -40 C,
+  3.6 V; -0.28 at ff, 85 C, 3.0 V; -0.02 with ss and bcs passives; +0.37 with ff and wcs passives
+  (today -1.49 to +1.45 deg). The spread is 0.72 deg against 2.94 today. codes_ok 64 everywhere but
+  ff_rc_wcs (62, as today in ``doc/crossings.md``).
+- Headroom at ss_cold 3.0 V, the gm_cell bench's best code 34 (hr, A): MCC and its 20u/1u part V_SD
+  0.53 V against a vdss of 0.13, MTC 0.51 against 0.10, MCS 0.97 against 0.23, MTR 0.99 against
+  0.19; M7 at 3u/3u V_DS 0.77 V at V_GS 1.12 V; the cascodes MPC1 and MPC2 V_SD 0.55 and 0.68 V.
+  ff_hot at 3.6 V is wider (MCS 0.77 V against 0.29).
+- THD at ff_hot (thd, B): -46.6 dBc (today -45.2; model -46.3); the cell's HD3 at 150 mV is -39.3
+  dBc at ff_hot, as today.
+- Cutoff spread (spread, B, code 31, 30 seeds): 0.96 % (today 1.14 %).
+- Noise: case 8's figures, 0.262 mV at ss_cold.
+- CM start-up (startup, B): 2.35 us at ss_cold, 1.53 at ff_hot.
+- cmc balance at codes 0, best and 63 within 2 mV at each corner (gm_cell, B), so the trim's span is
+  not used up by the code.
+- Area (hand): the cell about 2.3 times today's 11,904 um² (the C_C is 5.2 pF a cell at k = 2, 52 pF
+  of MIM for ten cells), ten cells about 0.27 mm², the integrating MIMs (about 73 pF once C_C's load
+  is taken off) about 0.15 mm² at bq_hq's drawn density with its ring, bias and tdac 0.035, the cmfb
+  0.004, the routing as today's: about 0.56 to 0.60 mm² against 0.65; the plan's 0.5 leaves out the
+  MIM arrays' growth.
+- The technique: the paper's C_C sits across R_S (its zero 1/(2·C_C·R_S), section 4); the plan's C_C
+  is still each transconductor's phase-delay capacitor, as the specification lists it, but its lead
+  is now C_S/(2·Gm), a ratio of capacitors. The datasheet's list of changes from the 180 nm original
+  must carry the move and its reason (the lead's corner ratio).
+
+What the design does about this review
+--------------------------------------
+
+Each case's fix as the design takes it; figures from scratch runs on the schematic (bench, corner;
+"schematic" is the gm cell's schematic netlist with the change, no wire loads) until the drawn cells
+replace them. No limit was eased.
+
+1. CM loops. The trim stays at k times its first size (4u/2u, two fingers of the contract's 2u/2u)
+   and the fixed path's extra current goes through a fixed sink MFS on vfn in tr (long, 12u). The
+   loops are judged on the filter (cmloop) at every corner and at codes 0, best and 63; the
+   cmfb_cell bench's stand-ins and node range follow the new node (its CM capacitance is now that
+   of the next cells' C_C). With the trim at k x and a sink: cmloop, ss_cold, schematic: 80.3 to
+   94.9 deg at the best code, 79.8 to 81.0 at codes 0 and 63.
+2. Power. I_X is 10 uA a side at k = 2, not 12: its purpose is the pole of C_C's series 1/gm, which
+   the split over cs and tr already doubles. Power is measured on the power bench with every cell
+   at the re-fitted best code; the budget stays 11.4 mW at tt.
+3. R17. I_T0 rises to 32 LSB (bias MFPS and its cascode 12.8u, from 11.2u), and every best code
+   with it: tune, schematic, re-fitted MIMs: 30 at tt, 39 at ss_cold, 12 at ff_hot, 11 at ff_hot
+   with iref 10 % high.
+4. Offset. M3 at twice M7's area at the same W/L (17u/4.24u against 12u/3u) and the PMOS output
+   mirrors at 12u/2u (the first W/L at four times the area; twice the length at the same width lost
+   the CM balance at code 63 at ss_cold 3.0 V: headroom). fn stays at 12u length (twice the length
+   gave 0.27 mV of the filter's 7.38 for a change of bias's vfn reference). Model bench, tt,
+   schematic: 5.91 mV.
+5. The node's load. The integrating MIMs are re-fitted: each node's total less the C_C loads of
+   the cells it drives, read from the nodes' impedance matrix (model bench), then the tune bench's
+   shape at every corner and crossing; on bq_hq, its drawn array on bq_hq_ac as before (R14).
+6. The model learns each node's conductance from the same impedance matrix, and its test takes a
+   known lossy node both ways.
+7. The tune bus at start-up belongs to the power-down work (R20's boost current, and the project's
+   start-up figure ended by the tune bus), which is the next item of the plan and is listed on
+   signoff/pending; the boost is sized there for the doubled gates.
+8. The noise bench is timed on the extracted k = 2 cell at ss_cold and made to finish well inside
+   its limit before the whole run.
+9. The planted faults are re-cut against the new files (C_C's four MIMs out of schematic and
+   layout) and the R_S fault re-run after the range's fix; if it slips, it is re-aimed, and the
+   design is not moved to catch it.
