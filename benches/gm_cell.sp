@@ -1,7 +1,7 @@
 gm_cell: one transconductor at its best code - Gm, Gm*r_out, phase at 2 MHz, HD3, operating point
 * Cell bench. Cells: gm, bias, tdac. Outside world only: the supply, the 10 uA reference through
 * 100 Mohm, the input through 1 kohm at vcm. Each output goes through an ammeter (0 V) onto a node
-* with 0.3 pF and the gate of a next gm input; the node is held at vcm through 1 kohm, low against
+* with 0.6 pF and the gate of a next gm input; the node is held at vcm through 1 kohm, low against
 * the cell's r_out, so the measured current is Gm*vd (output swing about 0.1*vd).
 * The tune bus vtp/vtn comes from the tdac cell, fed with iunit by the bias cell; its code pins are
 * static levels through 1 kohm, set from the parameter code (alterparam code, then reset).
@@ -45,13 +45,13 @@ rin ins inn 1k
 vddc vddc 0 {vdd}
 xdut inp inn outp outn cmc vtp vtn vfp vfn vbp vcp vcn vddc vss gm
 
-* output nodes: ammeter, 0.3 pF, next gm's input gate, 1 kohm to the bench's hold at VDD/2 (vhold, the
+* output nodes: ammeter, 0.6 pF, next gm's input gate, 1 kohm to the bench's hold at VDD/2 (vhold, the
 * low-impedance load; it keeps CM error currents out of the bias's vcm divider); AC test source in vhp/vhn
 vhold vhold 0 {vdd/2}
 vsp outp np 0
 vsn outn nn 0
-cnp np 0 0.3p
-cnn nn 0 0.3p
+cnp np 0 0.6p
+cnn nn 0 0.6p
 rlp np hp 1k
 rln nn hn 1k
 vhp hp vhold dc 0 ac 0
@@ -61,7 +61,7 @@ vonp onp vhold 0
 vonn onn vhold 0
 
 .control
-set gmtarget = 92e-6
+set gmtarget = 184e-6
 * result vectors live in the const plot (each analysis plot is destroyed after use)
 let gm_code0_us = 0
 let gm_code63_us = 0
@@ -74,7 +74,7 @@ let phase_2m_deg = 0
 let rod = 0
 let glo = 0
 let ghi = 0
-* best code: bisection on Gm(10 kHz) against 92 uS (Gm rises with code)
+* best code: bisection on Gm(10 kHz) against 184 uS, the cell at k = 2 (Gm rises with code)
 let lo = 0
 let hi = 63
 while hi - lo > 1

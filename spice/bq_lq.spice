@@ -5,12 +5,13 @@ xg4 outp outn n1p n1n cmi1 vtp vtn vfp vfn vbp vcp vcn vdd vss gm
 xg3 n1n n1p outp outn cmi2 vtp vtn vfp vfn vbp vcp vcn vdd vss gm
 xcm1 n1p n1n vcm cmo1 vbn vdd vss cmfb
 xcm2 outp outn vcm cmo2 vbn vdd vss cmfb
-* C1: node total 4.51 pF, C2: 11.82 pF (totals in the ratio 8:21, Q = 0.618); MIM = total less the
-* node's gates and wire loads (half of each per-side part); anti-parallel halves.
-xc1a n1p n1n cap_cmim w=35.3u l=35.3u
-xc1b n1n n1p cap_cmim w=35.3u l=35.3u
-xc2a outp outn cap_cmim w=57.3u l=57.3u
-xc2b outn outp cap_cmim w=57.3u l=57.3u
+* C1: node total 9.0 pF, C2: 23.6 pF at k = 2 (totals in the ratio 8:21, Q = 0.618); MIM = total less
+* the node's gates, wire loads (half of each per-side part) and the driven cells' C_C loads (0.75 pF
+* a gm input; none on the output); anti-parallel halves.
+xc1a n1p n1n cap_cmim w=45.1u l=45.1u
+xc1b n1n n1p cap_cmim w=45.1u l=45.1u
+xc2a outp outn cap_cmim w=79.7u l=79.7u
+xc2b outn outp cap_cmim w=79.7u l=79.7u
 * estimated wire loads: n1 joins four cells and the C1 pair (about 80 um, 20 fF) plus a 3800 um2
 * bottom plate (about 22 fF); n2 joins three cells and the C2 pair (about 60 um, 15 fF) plus 1400 um2
 xw1p n1p vss cparasitic c=40f

@@ -2,11 +2,12 @@
 xg1 inn inp outp outn cmi vtp vtn vfp vfn vbp vcp vcn vdd vss gm
 xg2 outp outn outp outn cmi vtp vtn vfp vfn vbp vcp vcn vdd vss gm
 xcm outp outn vcm cmo vbn vdd vss cmfb
-* C: node total 7.31 pF differential (Gm 92 uS at 2.0 MHz); the MIM is the total less the gates of
-* the gm inputs on n and the wire loads (half of each per-side part). Two anti-parallel halves, so
-* each node carries one bottom plate.
-xca outp outn cap_cmim w=46.1u l=46.1u
-xcb outn outp cap_cmim w=46.1u l=46.1u
+* C: node total 14.6 pF differential (Gm 184 uS at 2.0 MHz, the cells at k = 2); the MIM is the total
+* less the gates of the gm inputs on n, the wire loads (half of each per-side part) and the load of
+* the driven cells' C_C (0.75 pF differential a gm input, with its series 1/gm: read from the nodes'
+* impedance matrix, model bench, tt). Two anti-parallel halves, so each node carries one bottom plate.
+xca outp outn cap_cmim w=61.6u l=61.6u
+xcb outn outp cap_cmim w=61.6u l=61.6u
 * estimated wire loads: 60 um of metal between three cells and the MIM pair, about 15 fF a side,
 * plus a bottom plate of 2300 um2 over the substrate, about 15 fF on its node
 xwp outp vss cparasitic c=30f

@@ -70,7 +70,7 @@ C {lab_pin.sym} 2680 0 0 0 {name=l16 lab=iref}
 T {iunit: sinks 5 uA out of tdac's input diode, one unit of M0} 2850 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=MFPS
 l=4u
-w=11.2u
+w=12.8u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -80,7 +80,7 @@ C {lab_pin.sym} 20 190 0 1 {name=l17 lab=dfps}
 C {lab_pin.sym} 20 250 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 20 220 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} -20 220 0 0 {name=l20 lab=iref}
-T {I_T0 = 14 uA = 2.8 units of M0, out of the vfp diode} 150 180 0 0 0.2 0.2 {}
+T {I_T0 = 16 uA = 3.2 units of M0 (32 LSB), out of the vfp diode: the 2.0 MHz point at least 10 codes from either end of the range at every corner (28 LSB left it 9 from code 0 at ff_hot)} 150 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 220 0 0 {name=MDFP
 l=12u
 w=12u
@@ -93,7 +93,7 @@ C {lab_pin.sym} 920 250 0 1 {name=l21 lab=vfp}
 C {lab_pin.sym} 920 190 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 920 220 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 880 220 0 0 {name=l24 lab=vfp}
-T {vfp diode: the contract's reference pmos 12u/12u ng=2 at I_T0 14 uA; two fingers as the gm's fp copies (one finger read them +0.3 to +0.8 % against it, 0.5 to 31.5 uA, three corners; doc/interfaces.md)} 1050 180 0 0 0.2 0.2 {}
+T {vfp diode: the contract's reference pmos 12u/12u ng=2 at I_T0 16 uA; two fingers as the gm's fp copies (one finger read them +0.3 to +0.8 % against it, 0.5 to 31.5 uA, three corners; doc/interfaces.md)} 1050 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 220 0 0 {name=MFNS
 l=12u
 w=12u
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1820 250 0 1 {name=l25 lab=vfn}
 C {lab_pin.sym} 1820 190 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 1820 220 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1780 220 0 0 {name=l28 lab=vfp}
-T {copy of MDFP (12u/12u ng=2, its finger split): 14 uA into the vfn diode} 1950 180 0 0 0.2 0.2 {}
+T {copy of MDFP (12u/12u ng=2, its finger split): 16 uA into the vfn diode} 1950 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 220 0 0 {name=MDFN
 l=12u
 w=16u
@@ -119,7 +119,7 @@ C {lab_pin.sym} 2720 190 0 1 {name=l29 lab=vfn}
 C {lab_pin.sym} 2720 250 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 2720 220 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 2680 220 0 0 {name=l32 lab=vfn}
-T {vfn diode: the contract's reference nmos 16u/12u ng=2 at I_T0 14 uA; two fingers as the gm's fn copies (one finger read them -1.1 to -1.9 % against it, 0.5 to 31.5 uA, three corners; doc/interfaces.md)} 2850 180 0 0 0.2 0.2 {}
+T {vfn diode: the contract's reference nmos 16u/12u ng=2 at I_T0 16 uA; two fingers as the gm's fn copies (one finger read them -1.1 to -1.9 % against it, 0.5 to 31.5 uA, three corners; doc/interfaces.md)} 2850 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=MBPS
 l=4u
 w=4u
@@ -263,7 +263,7 @@ C {lab_pin.sym} 2680 -120 0 0 {name=l104 lab=vcn}
 T {MUC: cascode on vcn; holds MU's drain near M0's V_DS (about 0.95 V), so iunit is a true copy of iref/2 at the tdac pin's 1.3 to 2.2 V (uncascoded: +0.7 to +1.9 %)} 2850 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MFPC
 l=1u
-w=11.2u
+w=12.8u
 ng=1
 m=1
 model=sg13_hv_nmos

@@ -29,13 +29,13 @@ rip ips inp 1k noisy=0
 rin ins inn 1k noisy=0
 vddc vddc 0 {vdd}
 xdut inp inn outp outn cmc vtp vtn vfp vfn vbp vcp vcn vddc vss gm
-* outputs: ammeter, 0.3 pF, the next gm's input gate, 1 kohm (noiseless) to vdd/2 through the AC
+* outputs: ammeter, 0.6 pF, the next gm's input gate, 1 kohm (noiseless) to vdd/2 through the AC
 * test sources vhp/vhn (output conductance)
 vhold vhold 0 {vdd/2}
 vsp outp np 0
 vsn outn nn 0
-cnp np 0 0.3p
-cnn nn 0 0.3p
+cnp np 0 0.6p
+cnn nn 0 0.6p
 rlp np hp 1k noisy=0
 rln nn hn 1k noisy=0
 vhp hp vhold dc 0 ac 0
