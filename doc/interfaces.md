@@ -9,24 +9,24 @@ at the same l. Ports are in the order of the architecture.
 |---|---|---|---|---|
 | iref | bench | 10 uA into the `bias` pin (sinks to a diode in bias) | — | 10 uA |
 | iunit | bias | current that `bias` sinks out of the `tdac` pin | tdac's own input diode | 5 uA |
-| vtn | tdac | NMOS gate, source at vss | sg13_hv_nmos w=32u l=24u ng=2 (tdac MN1; the gm's tn is this device) | I_T = code x 0.5 uA |
-| vtp | tdac | PMOS gate, source at vdd | sg13_hv_pmos w=12u l=12u ng=2 (tdac MP6) | I_T = code x 0.5 uA |
-| vfn | bias | NMOS gate, source at vss | sg13_hv_nmos w=16u l=12u ng=2 (bias MDFN) | I_T0 = 14 uA (28 LSB) |
-| vfp | bias | PMOS gate, source at vdd | sg13_hv_pmos w=12u l=12u ng=2 (bias MDFP) | I_T0 = 14 uA |
+| vtn | tdac | NMOS gate, source at vss | sg13_hv_nmos w=32u l=24u ng=2 (tdac MN1; the gm's tn is two of it, 64u/24u ng=4) | I_T = code x 0.5 uA; each gm side takes 2·I_T |
+| vtp | tdac | PMOS gate, source at vdd | sg13_hv_pmos w=12u l=12u ng=2 (tdac MP6; the gm's tp is two of it) | I_T = code x 0.5 uA; each gm side takes 2·I_T |
+| vfn | bias | NMOS gate, source at vss | sg13_hv_nmos w=16u l=12u ng=2 (bias MDFN; the gm's fn is two of it, and its fixed CM sink MFS 4.2u/12u a quarter) | I_T0 = 16 uA (32 LSB); each gm side takes 2·I_T0 in fn and about 4.2 uA in MFS |
+| vfp | bias | PMOS gate, source at vdd | sg13_hv_pmos w=12u l=12u ng=2 (bias MDFP; the gm's fp is two of it) | I_T0 = 16 uA; each gm side takes 2·I_T0 |
 | vbn | bias | NMOS gate, source at vss | sg13_hv_nmos w=4u l=4u | 5 uA |
-| vbp | bias | PMOS gate, source at vdd: the gm tails (24u/3u, 15 uA) and CM sources (8u/6u, about 2.5 uA: at twice the reference's L not an exact copy, the CM trim takes up the difference) | sg13_hv_pmos w=8u l=3u | 5 uA |
-| vcp | bias | PMOS cascode gate: the gm's output-mirror cascodes (12u/1u) and CM-source cascodes (2u/1u) | sg13_hv_pmos w=4u l=1u on a 20u/1u diode from vdd | 5 uA |
-| vcn | bias | NMOS cascode gate: the gm's M7/M7' cascodes (8u/2u) and trim cascodes (2u/2u); bias's own iunit and I_T0 cascodes | sg13_hv_nmos w=2u l=2u on a 10u/1u diode at vss | 5 uA |
+| vbp | bias | PMOS gate, source at vdd: the gm tails (48u/3u, 30 uA) and CM sources (32u/6u, about 10 uA: at twice the reference's L not an exact copy, the CM trim takes up the difference) | sg13_hv_pmos w=8u l=3u | 5 uA |
+| vcp | bias | PMOS cascode gate: the gm's output-mirror cascodes (24u/1u) and CM-source cascodes (40u/1u) | sg13_hv_pmos w=4u l=1u on a 20u/1u diode from vdd | 5 uA |
+| vcn | bias | NMOS cascode gate: the gm's M7/M7' cascodes (16u/2u) and trim-path cascodes (40u/1u); bias's own iunit and I_T0 cascodes | sg13_hv_nmos w=2u l=2u on a 10u/1u diode at vss | 5 uA |
 | vcm | bias | VDD/2 from an rppd divider; drives gates only | — | no DC load |
-| cmc (gm) / ctl (cmfb) | cmfb | NMOS gate, source at vss, of the gm's cascoded CM trim devices | sg13_hv_nmos w=2u l=2u | about 2.5 uA each at balance; one cmfb drives up to 3 gm cells (6 trim devices) |
+| cmc (gm) / ctl (cmfb) | cmfb | NMOS gate, source at vss, of the gm's cascoded CM trim devices | sg13_hv_nmos w=2u l=2u (the gm's trim is two of it, 4u/2u ng=2) | about 6 uA a trim at balance (cmc near 0.81 V at tt); one cmfb drives up to 3 gm cells (6 trim devices) |
 
-Tuning: I_LSB = 0.5 uA, I_T = code x I_LSB (0 to 31.5 uA), I_T0 = 28 x I_LSB = 14 uA, so the
-mirror is balanced (a_i = 1) near code 28 at the typical corner.
+Tuning: I_LSB = 0.5 uA, I_T = code x I_LSB (0 to 31.5 uA), I_T0 = 32 x I_LSB = 16 uA; each gm side
+copies both at 2:1 (the cell at k = 2), so the mirror is balanced (a_i = 1) near code 32.
 
-The four tune references are drawn as the gm's copies are, two fingers of the same W and L: the
-copy error is then the V_DS difference alone (0.5 % or less over codes and corners: the tdac_cell
-bench with its measured copies and loads of the gm's size, schematic and extracted,
-tt/ss_cold/ff_hot). With one-finger references the gm's copies read +0.3 to +0.8 % (tp, fp),
+The four tune references are drawn with the gm's finger, two fingers of the same W and L, and each
+gm copy is four of them: the copy error is then the V_DS difference alone (the tdac_cell bench with
+its measured copies and loads of the gm's size; at 1:1 copies, the cell at k = 1, it read 0.5 % or
+less over codes and corners, schematic and extracted, tt/ss_cold/ff_hot). With one-finger references the gm's copies read +0.3 to +0.8 % (tp, fp),
 -1.1 to -1.9 % (fn) and 0 to +4.6 % (tn, then 16u/12u against 32u/24u) against them (finger width
 and L; a reference diode and a copy at 0.5, 14 and 31.5 uA, drain at 1.1 V, the three corners).
 
