@@ -4,7 +4,8 @@ gm_cell: one transconductor at its best code - Gm, Gm*r_out, phase at 2 MHz, HD3
 * with 0.3 pF and the gate of a next gm input; the node is held at vcm through 1 kohm, low against
 * the cell's r_out, so the measured current is Gm*vd (output swing about 0.1*vd).
 * The tune bus vtp/vtn comes from the tdac cell, fed with iunit by the bias cell; its code pins are
-* static levels through 1 kohm, set from the parameter code (alterparam code, then reset).
+* static levels through 1 kohm (vb5..vb0), set by alter from the control block: the circuit is
+* parsed once, and each analysis solves its own operating point from the new levels.
 * cmc: set by a DC source (vcmc). The bench finds the cmc that zeroes the output CM current at each
 * code it reports (what the cmfb will do) and prints it; outputs are held.
 * The cell is read by its nets only (its supply through vddc, its pins), so that the bench runs on the
@@ -18,14 +19,13 @@ rref vdd iref 100meg
 vddb vddb 0 {vdd}
 xbias iref iunit vfp vfn vbp vcp vcn vbn vcm vddb vss bias
 * tune DAC: I_T = code*0.5 uA; bit k of the code on pin dk
-.param code=28
 xdac d5 d4 d3 d2 d1 d0 iunit vtp vtn vdd vss tdac
-vb5 b5 0 {vdd*floor(code/32)}
-vb4 b4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vb3 b3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vb0 b0 0 {vdd*(code-2*floor(code/2))}
+vb5 b5 0 0
+vb4 b4 0 0
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
 rb5 b5 d5 1k
 rb4 b4 d4 1k
 rb3 b3 d3 1k
@@ -63,6 +63,7 @@ vonn onn vhold 0
 .control
 set gmtarget = 92e-6
 * result vectors live in the const plot (each analysis plot is destroyed after use)
+let vsup = @vdd[dc]
 let gm_code0_us = 0
 let gm_code63_us = 0
 let code_best = 0
@@ -74,49 +75,30 @@ let phase_2m_deg = 0
 let rod = 0
 let glo = 0
 let ghi = 0
-* best code: bisection on Gm(10 kHz) against 92 uS (Gm rises with code)
-let lo = 0
-let hi = 63
-while hi - lo > 1
-  let mid = floor((lo + hi)/2)
-  alterparam code = $&mid
-  reset
-  ac lin 1 10k 10k
-  let g = real((i(vsn) - i(vsp))/2/(v(inp) - v(inn)))
-  if g < $gmtarget
-    let lo = mid
-  else
-    let hi = mid
-  end
-  destroy
-end
-* pick the nearer of lo and hi
-alterparam code = $&lo
-reset
-ac lin 1 10k 10k
-let glo = real((i(vsn) - i(vsp))/2/(v(inp) - v(inn)))
-destroy
-alterparam code = $&hi
-reset
-ac lin 1 10k 10k
-let ghi = real((i(vsn) - i(vsp))/2/(v(inp) - v(inn)))
-destroy
-let code_best = hi
-if abs(glo - $gmtarget) < abs(ghi - $gmtarget)
-  let code_best = lo
-end
-echo "code_best = $&code_best"
+let gcode = vector(64)*0
 
-* ---------- codes 0..63: each must simulate, Gm must rise ----------
+* ---------- codes 0..63: Gm(10 kHz) at each code; each must simulate, Gm must rise ----------
 let codes_ok = 0
 let gprev = 0
 let c = 0
 while c < 64
-  alterparam code = $&c
-  reset
+  * bit k of the code onto pin dk
+  let x5 = vsup*(floor(c/32) - 2*floor(c/64))
+  let x4 = vsup*(floor(c/16) - 2*floor(c/32))
+  let x3 = vsup*(floor(c/8) - 2*floor(c/16))
+  let x2 = vsup*(floor(c/4) - 2*floor(c/8))
+  let x1 = vsup*(floor(c/2) - 2*floor(c/4))
+  let x0 = vsup*(c - 2*floor(c/2))
+  alter vb5 dc = $&x5
+  alter vb4 dc = $&x4
+  alter vb3 dc = $&x3
+  alter vb2 dc = $&x2
+  alter vb1 dc = $&x1
+  alter vb0 dc = $&x0
   ac lin 1 10k 10k
   let g = real((i(vsn) - i(vsp))/2/(v(inp) - v(inn)))
-  let gmu = g*1e6
+  set s_c = "$&c"
+  let const.gcode[$s_c] = g
   if g > gprev
     let codes_ok = codes_ok + 1
   end
@@ -134,6 +116,27 @@ echo "codes_ok = $&codes_ok"
 echo "gm_code0_us = $&gm_code0_us"
 echo "gm_code63_us = $&gm_code63_us"
 
+* ---------- best code: bisection on Gm(10 kHz) against 92 uS (Gm rises with code) ----------
+* on the Gm of each code from the sweep above (each code's own operating point and AC point)
+let lo = 0
+let hi = 63
+while hi - lo > 1
+  let mid = floor((lo + hi)/2)
+  if gcode[mid] < $gmtarget
+    let lo = mid
+  else
+    let hi = mid
+  end
+end
+* pick the nearer of lo and hi
+let glo = gcode[lo]
+let ghi = gcode[hi]
+let code_best = hi
+if abs(glo - $gmtarget) < abs(ghi - $gmtarget)
+  let code_best = lo
+end
+echo "code_best = $&code_best"
+
 * ---------- CM balance: cmc that zeroes the output CM current, at codes 0, best, 63 ----------
 let k = 0
 while k < 3
@@ -144,8 +147,18 @@ while k < 3
   if k = 1
     let cc = 63
   end
-  alterparam code = $&cc
-  reset
+  let x5 = vsup*(floor(cc/32) - 2*floor(cc/64))
+  let x4 = vsup*(floor(cc/16) - 2*floor(cc/32))
+  let x3 = vsup*(floor(cc/8) - 2*floor(cc/16))
+  let x2 = vsup*(floor(cc/4) - 2*floor(cc/8))
+  let x1 = vsup*(floor(cc/2) - 2*floor(cc/4))
+  let x0 = vsup*(cc - 2*floor(cc/2))
+  alter vb5 dc = $&x5
+  alter vb4 dc = $&x4
+  alter vb3 dc = $&x3
+  alter vb2 dc = $&x2
+  alter vb1 dc = $&x1
+  alter vb0 dc = $&x0
   dc vcmc 0.4 1.4 0.002
   let icm = i(vsp) + i(vsn)
   meas dc cmc_bal when icm=0
@@ -166,8 +179,19 @@ echo "cmc_bal_code63_v = $&cmc_v63"
 echo "cmc_bal_best_v = $&cmc_vbest"
 
 * ---------- operating point at the best code, cmc balanced ----------
-alterparam code = $&code_best
-reset
+let cc = code_best
+let x5 = vsup*(floor(cc/32) - 2*floor(cc/64))
+let x4 = vsup*(floor(cc/16) - 2*floor(cc/32))
+let x3 = vsup*(floor(cc/8) - 2*floor(cc/16))
+let x2 = vsup*(floor(cc/4) - 2*floor(cc/8))
+let x1 = vsup*(floor(cc/2) - 2*floor(cc/4))
+let x0 = vsup*(cc - 2*floor(cc/2))
+alter vb5 dc = $&x5
+alter vb4 dc = $&x4
+alter vb3 dc = $&x3
+alter vb2 dc = $&x2
+alter vb1 dc = $&x1
+alter vb0 dc = $&x0
 alter vcmc dc = cmc_vbest
 op
 let vout_cm = (v(outp) + v(outn))/2
