@@ -62,9 +62,17 @@ while pass < 3
     ac dec 20 1 1g
     let tv = -v(xdut.o$k)/v(xdut.m$k)
     set pv = $curplot
+    * the AC run's operating point plot (keepopinfo, benches/bestcode.inc) is not read here
+    setplot previous
+    destroy $curplot
+    setplot $pv
     alter v.xdut.vi$k acmag = 0
     alter i.xdut.ii$k acmag = 1
     ac dec 20 1 1g
+    set pc = $curplot
+    setplot previous
+    destroy $curplot
+    setplot $pc
     let ti = i(v.xdut.vi$k)/i(v.xdut.vm$k)
     let tloop = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
     alter i.xdut.ii$k acmag = 0

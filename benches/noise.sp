@@ -14,7 +14,8 @@ xdut inp inn outp outn d5 d4 d3 d2 d1 d0 iref vcm vdd 0 snelltune
 option sparse
 save all
 noise v(outp,outn) vin dec 20 10k 2meg
-setplot noise2
+* the integrated noise is the last plot of the run (before it: the spectrum and, with keepopinfo
+* from benches/bestcode.inc, the operating point)
 let vn_in_mv = inoise_total*1000
 echo "vn_in_mv = $&vn_in_mv"
 .endc
