@@ -36,7 +36,10 @@ xdut inp inn outp outn d5 d4 d3 d2 d1 d0 iref vcm vdd 0 cmbreak
 .include benches/bestcode.inc
 .control
 set appendwrite
-save all
+* only the vectors that the loop gains read (added to the search's list)
+save v(xdut.o1) v(xdut.m1) i(v.xdut.vi1) i(v.xdut.vm1) v(xdut.o2) v(xdut.m2) i(v.xdut.vi2) i(v.xdut.vm2)
+save v(xdut.o3) v(xdut.m3) i(v.xdut.vi3) i(v.xdut.vm3) v(xdut.o4) v(xdut.m4) i(v.xdut.vi4) i(v.xdut.vm4)
+save v(xdut.o5) v(xdut.m5) i(v.xdut.vi5) i(v.xdut.vm5)
 alter vin acmag = 0
 setplot const
 let pass = 0
