@@ -1,5 +1,6 @@
 * offset: input-referred offset of one mismatch sample at the fixed code (no trim): the
-* differential output at the operating point over the DC gain (from an AC point at 10 kHz).
+* differential output at the operating point over the DC gain (from an AC point at 10 kHz). One
+* operating point: the AC run's own, kept by keepopinfo (the plot before the AC plot).
 .include spice/lp1.spice
 .include spice/bq_hq.spice
 .include spice/bq_lq.spice
@@ -9,6 +10,7 @@ xdut inp inn outp outn d5 d4 d3 d2 d1 d0 iref vcm vdd 0 snelltune
 .include benches/fixture.inc
 * KLU solver: the default's operating point, far faster on extracted cells (doc/failures.md).
 .options klu
+.options keepopinfo
 .control
 setplot const
 let vsup = @vdd[dc]
@@ -18,10 +20,12 @@ alter vb4 dc = $&vsup
 alter vb3 dc = $&vsup
 alter vb1 dc = $&vsup
 alter vb0 dc = $&vsup
-op
+ac lin 1 10k 10k
+set pac = $curplot
+setplot previous
 let const.vod = v(outp)-v(outn)
 destroy $curplot
-ac lin 1 10k 10k
+setplot $pac
 let g = mag(v(outp)-v(outn))
 let vos_mv = 1000*vod/g
 echo "vos_mv = $&vos_mv"
