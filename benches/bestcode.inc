@@ -1,6 +1,11 @@
 * bestcode: the search for the best code (include benches/fixture.inc first).
-* Codes 0 and 63, then bisection on the AC -3 dB point (fc rises with the code) for the code
-* nearest 2.0 MHz. At each code it probes it prints a "probe:" line with fc and the largest CM error
+* Codes 0 and 63, then a bracket search on the AC -3 dB point (fc rises with the code) down to the
+* two neighbouring codes around 2.0 MHz, and the nearer of them. Each probe inside the bracket is the
+* code that linear interpolation of fc between the bracket's ends puts at 2.0 MHz (kept strictly
+* inside), for at most four probes, then the midpoint (bisection); a bench that sets the variable
+* bestcode_bisect first (the tune bench, whose CM check follows the probes) bisects from the start.
+* The bracket and so the code found are the same either way while fc rises with the code.
+* At each code it probes it prints a "probe:" line with fc and the largest CM error
 * of the five integrator nodes against vcm, and it writes ac_code0.txt, ac_code63.txt and ac_best.txt
 * (v(outp,outn)). It ends with the pins at the best code, held in const.code, and a "probe: best" line.
 * One operating point a probe: the AC run keeps its own (keepopinfo, the plot before the AC plot),
@@ -25,6 +30,11 @@ let cplo = -1
 let cphi = -1
 let cmlo = 0
 let cmhi = 0
+* interpolated probes left before bisection
+let ninterp = 4
+if $?bestcode_bisect
+  let ninterp = 0
+end
 while stage < 4
   * the code's bits onto the pins
   let c = const.code
@@ -137,6 +147,19 @@ while stage < 4
   if const.stage = 2
     if const.hi - const.lo > 1
       let const.code = floor((const.lo + const.hi)/2)
+      if const.ninterp > 0
+        if const.fchi > const.fclo
+          let xi = const.lo + (const.target - const.fclo)/(const.fchi - const.fclo)*(const.hi - const.lo)
+          let const.code = floor(xi + 0.5)
+          if const.code < const.lo + 1
+            let const.code = const.lo + 1
+          end
+          if const.code > const.hi - 1
+            let const.code = const.hi - 1
+          end
+          let const.ninterp = const.ninterp - 1
+        end
+      end
     else
       * nearest of the two neighbours around the target
       let const.code = const.hi

@@ -11,5 +11,9 @@ xdut inp inn outp outn d5 d4 d3 d2 d1 d0 iref vcm vdd 0 snelltune
 .include benches/fixture.inc
 * KLU solver: the default's operating point, far faster on extracted cells (doc/failures.md).
 .options klu
+* the search bisects, so that the CM check covers the codes of the bisection path
+.control
+set bestcode_bisect
+.endc
 .include benches/bestcode.inc
 .end
