@@ -36,7 +36,10 @@ xdut inp inn outp outn d5 d4 d3 d2 d1 d0 iref vcm vdd 0 cmbreak
 .include benches/bestcode.inc
 .control
 set appendwrite
-save all
+* only the vectors that the loop gains read (added to the search's list)
+save v(xdut.o1) v(xdut.m1) i(v.xdut.vi1) i(v.xdut.vm1) v(xdut.o2) v(xdut.m2) i(v.xdut.vi2) i(v.xdut.vm2)
+save v(xdut.o3) v(xdut.m3) i(v.xdut.vi3) i(v.xdut.vm3) v(xdut.o4) v(xdut.m4) i(v.xdut.vi4) i(v.xdut.vm4)
+save v(xdut.o5) v(xdut.m5) i(v.xdut.vi5) i(v.xdut.vm5)
 alter vin acmag = 0
 setplot const
 let pass = 0
@@ -62,9 +65,17 @@ while pass < 3
     ac dec 20 1 1g
     let tv = -v(xdut.o$k)/v(xdut.m$k)
     set pv = $curplot
+    * the AC run's operating point plot (keepopinfo, benches/bestcode.inc) is not read here
+    setplot previous
+    destroy $curplot
+    setplot $pv
     alter v.xdut.vi$k acmag = 0
     alter i.xdut.ii$k acmag = 1
     ac dec 20 1 1g
+    set pc = $curplot
+    setplot previous
+    destroy $curplot
+    setplot $pc
     let ti = i(v.xdut.vi$k)/i(v.xdut.vm$k)
     let tloop = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
     alter i.xdut.ii$k acmag = 0
