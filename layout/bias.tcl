@@ -26,9 +26,9 @@ set sizes {
     MBPS  {nmos 4    4  1}
     MCPS  {nmos 4    4  1}
     MDBN  {nmos 4    4  1}
-    MFPS  {nmos 11.2 4  1}
+    MFPS  {nmos 12.8 4  1}
     MUC   {nmos 4    1  1}
-    MFPC  {nmos 11.2 1  1}
+    MFPC  {nmos 12.8 1  1}
     MDCN1 {nmos 10   1  1}
     MDCN2 {nmos 2    2  1}
     MDFN  {nmos 16   12 2}
