@@ -10,39 +10,40 @@
 #   the gm columns and right of the cmfb pair; under them a band of horizontal Metal5 buses, one a
 #   net, each port of bq_hq labelled on its bus; under the band the capacitor array.
 # Wiring: from each port of a cell a via stack up to Metal5 and a straight Metal5 stub to its net's
-# trunk in the nearest channel (Metal5 over the cells is free: gm uses it only for C_C in its lowest
-# band); trunks down to the buses. The array's street lines (Metal4) rise to the same buses.
+# trunk in the nearest channel (Metal5 over the cells is free: gm uses it only for C_C's MIMs in its top
+# band, which no stub crosses); trunks down to the buses. The array's street lines (Metal4) rise to the same buses.
 #
-# Capacitor array: 13 x 8 units of one cap_cmim (the kit's generator), the outer ring dummies (both
-# plates on vss), inside 11 x 6 units:  A = C1a (top plate n1p, bottom n1n), B = C1b (n1n, n1p),
-# P = C2a (outp, outn), Q = C2b (outn, outp): 25 A, 25 B, 8 P, 8 Q. The pattern is point-symmetric
+# Capacitor array: 17 x 10 units of one cap_cmim (the kit's generator), the outer ring dummies (both
+# plates on vss), inside 15 x 8 units:  A = C1a (top plate n1p, bottom n1n), B = C1b (n1n, n1p),
+# P = C2a (outp, outn), Q = C2b (outn, outp): 47 A, 47 B, 13 P, 13 Q. The pattern is point-symmetric
 # about the array's centre with A<->B and P<->Q, and mirror-symmetric left to right, so C1 and C2
-# each have their centroid at the centre (the script checks it); P and Q each too, A and B within
-# 1/50 of a row pitch. The halves stay anti-parallel: each node carries half of each bottom plate.
+# each have their centroid at the centre (the script checks it); A and B lie within 1/94 of a row
+# pitch of it, P and Q within 1/26 (each half has an odd count on each side of the centre line,
+# so no pattern of an even row count puts a half exactly there). The halves stay anti-parallel:
+# each node carries half of each bottom plate.
 # Each unit reaches the lines of the street on its left: its bottom plate by a Metal5 tab, its top
 # plate by a TopMetal1 tab to a TopVia1 on a Metal5 island; each street holds five lines, n1p n1n
 # vss outp outn (vss a shield between n1 and n2), each pair's order swapped in every other street.
 
 # ---- sizes ----
-# C1 = 50 units and C2 = 16 (ratio 3.125; the schematic's first-cut MIMs 3.127). Unit side: at
-# 12.09u (25 units = one first-cut C1 half, 60.7u square) the extracted section's f0 read 3.4 %
-# below the schematic's at the same code (bq_hq_ac, tt): the extracted wiring and bottom plates add
-# about 0.4 pF to C1 and 0.15 pF to C2 against the estimated 20 and 12.5 fF. 11.86u (212.9 fF, down
-# 3.8 %) puts both nodes back.
+# C1 = 94 units and C2 = 26 (spice/bq_hq.spice: the node totals at k = 2 less the gates, wiring and
+# the driven cells' C_C loads). Unit side 11.86u, as at k = 1, until the drawn section sets it.
 set unit 11.86
 set pattern {
-    DDDDDDDDDDDDD
-    DAQBPABAPBQAD
-    DBBAABABAABBD
-    DBPAQBABQAPBD
-    DAQBPABAPBQAD
-    DAABBABABBAAD
-    DBPAQBABQAPBD
-    DDDDDDDDDDDDD
+    DDDDDDDDDDDDDDDDD
+    DABBABQABAQBABBAD
+    DBAPAQBPAPBQAPABD
+    DBAABAPBABPABAABD
+    DABABQBAPABQBABAD
+    DBABAPABQBAPABABD
+    DABBABQABAQBABBAD
+    DABQBPAQBQAPBQBAD
+    DBAABAPBABPABAABD
+    DDDDDDDDDDDDDDDDD
 }
 # the nets of each kind of unit: top plate, bottom plate
 array set plates {A {n1p n1n} B {n1n n1p} P {outp outn} Q {outn outp} D {vss vss}}
-set count(C1) 50; set count(C2) 16
+set count(C1) 94; set count(C2) 26
 
 source [file join [file dirname [info script]] draw.tcl]
 set wires {}
@@ -110,29 +111,30 @@ foreach k {A B P Q} {
 # ---- cell ----
 drc off
 cellname rename (UNNAMED) bq_hq_draw
-set gmw 103.76      ;# gm: x -51.88..51.88, y 0..114.77 about its origin
-set gmh 114.77
+set gmw 155.12      ;# gm: x -77.56..77.56, y 0..192.29 about its origin
+set gmh 192.29
 set cmx0 -19.49     ;# cmfb: x -19.49..17.38, y -3.05..20.16
 set cmx1 17.38
 
-# Port spots of the cells (cell coordinates), read from build/layout/gm.gds and cmfb.gds: each on
-# its port's own Metal3 track or Metal4 trunk, with no other Metal4 within 0.25 um of the stack;
-# side L or R: the channel that its stub runs to.
+# Port spots of the cells (cell coordinates), printed by layout/gm.tcl ("gm port:" lines of
+# build/layout/gm.log) and read from build/layout/cmfb.gds: each on its port's own Metal3 track or
+# Metal4 trunk, with no other Metal4 within 0.25 um of the stack and, for gm, clear of its
+# MIMs (Metal5 is free elsewhere in gm); side L or R: the channel that its stub runs to.
 set gmports {
-    inp  m3 -14.50 102.91 L
-    inn  m3 -11.10  95.47 L
-    outp m4 -29.65  99.19 L
-    outn m4  29.65  97.50 R
-    cmc  m3  32.50  46.89 R
-    vtp  m3 -17.00  38.88 L
-    vtn  m3  50.30  17.27 R
-    vfp  m3 -43.00  32.44 L
-    vfn  m3 -50.40  28.87 L
-    vbp  m4 -31.00 111.00 L
-    vcp  m3 -20.10 113.63 L
-    vcn  m3  27.60  46.29 R
-    vdd  m4 -51.73 108.00 L
-    vss  m4  51.73  52.00 R
+    inp  m3 -23.46 147.63 L
+    inn  m3  -8.10 140.19 L
+    outp m4 -44.00 144.31 L
+    outn m4  44.00 143.51 R
+    cmc  m3  75.11 188.49 R
+    vtp  m3 -43.33  67.20 L
+    vtn  m3  75.11  17.27 R
+    vfp  m3 -43.33  58.48 L
+    vfn  m4 -75.11 119.60 L
+    vbp  m4 -77.11 132.60 L
+    vcp  m3 -46.00 158.35 L
+    vcn  m4  77.11 114.60 R
+    vdd  m4 -76.11 116.60 L
+    vss  m4  76.11 130.60 R
 }
 set cmports {
     vp   m3 -13.70  10.32
