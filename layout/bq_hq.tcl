@@ -111,8 +111,8 @@ foreach k {A B P Q} {
 # ---- cell ----
 drc off
 cellname rename (UNNAMED) bq_hq_draw
-set gmw 155.12      ;# gm: x -77.56..77.56, y 0..192.29 about its origin
-set gmh 192.29
+set gmw 155.12      ;# gm: x -77.56..77.56, y 0..200.39 about its origin
+set gmh 200.39
 set cmx0 -19.49     ;# cmfb: x -19.49..17.38, y -3.05..20.16
 set cmx1 17.38
 

@@ -19,8 +19,9 @@
 #      a dummy finger at each end of each well
 #   F  PMOS output mirrors: per side MP2 and MP1 interleaved on one diffusion (MP2 MP1 MP1 MP2
 #      twice, shared sources, a dummy finger at each end), the cascodes MPC1, MPC2 (one n-well)
-#   M  C_C's four MIMs in a row, CCp CTp | CTn CCn, over the outputs' fixed CM paths: under each
-#      CC its side's CM source MCS and cascode MCC (one n-well), under each CT its side's trim MTR,
+#   M  C_C's four capacitors in a row, CCp CTp | CTn CCn, each two MIMs one over the other (plates
+#      joined), over the outputs' fixed CM paths: under each CC its side's CM source MCS and
+#      cascode MCC (one n-well), under each CT its side's trim MTR,
 #      cascode MTC and fixed sink MFS; the bias lines of the band on Metal3 buses under the MIMs'
 #      top edge. Bottom plates on the inputs (the two of a side joined on Metal5, reached from the
 #      input pair by a Metal4 trunk), top plates on cs and tr straight above their devices.
@@ -55,10 +56,11 @@ set sizes {
     MFS     {nmos   4.2   12    1}
     RT      {rhigh  4     22}
     RS      {rhigh  6     25}
-    CC      {cmim   28.6  28.6}
+    CC      {cmim   30    17.15 2}
 }
-# CC: each of the four MIMs, CCp (csp, top plate, to inn), CTp (trp to inn), CCn (csn to inp),
-# CTn (trn to inp).
+# CC: each of the four capacitors, CCp (csp, top plate, to inn), CTp (trp to inn), CCn (csn to inp),
+# CTn (trn to inp), as ng MIMs of W x L in parallel (the kit's generator draws a cap_cmim 30 um a
+# side at most)
 
 source [file join [file dirname [info script]] draw.tcl]
 proc same {a b} {
@@ -616,12 +618,16 @@ proc mimtop {net name x y} {
     via4 $net $x $y
 }
 set hxC [expr {[sz CC w] / 2.0 + 0.6}]
+set hyC [expr {[sz CC l] / 2.0 + 0.6}]
+if {[sz CC ng] != 2} { error "CC: each capacitor is drawn as two MIMs, one over the other" }
 set gM0 4.0                  ;# between CTp and CTn
 set gM1 3.0                  ;# between a side's CT and CC (its bottom plates joined there)
+set gMv 1.2                  ;# between the two MIMs of a capacitor (their plates joined there)
 set xCT [expr {$gM0 / 2 + $hxC}]
 set xCC [expr {$xCT + 2 * $hxC + $gM1}]
 set yM0 [expr {$topF + 3.0}]          ;# the MIMs' lower edge (Metal5)
-set yMc [expr {$yM0 + $hxC}]
+set yMc [expr {$yM0 + $hyC}]          ;# the lower MIMs' centre
+set yMc1 [expr {$yMc + 2 * $hyC + $gMv}]   ;# the upper ones'
 set yIsl [expr {$yM0 - 1.1}]          ;# the plates' islands and vias under the MIMs
 # the devices under the MIMs (side n; side p mirrored): under CT the trim MTR (inner) and its
 # cascode MTC in one row, the fixed sink MFS over them; under CC the CM source MCS, its cascode
@@ -648,8 +654,14 @@ set xj(vss) -0.8; set xj(vcn) 0.0; set xj(cmc) 0.8; set xj(vfn) 1.6
 set xjs(vbp) 60.0; set xjs(vdd) 62.5; set xjs(vcp) 38.5
 foreach s {-1 1} sd_ {p n} in {inn inp} {
     set side $s
-    mim CC$sd_ [sz CC w] [sz CC l] [expr {$s * $xCC}] $yMc
-    mim CT$sd_ [sz CC w] [sz CC l] [expr {$s * $xCT}] $yMc
+    foreach c {CC CT} x [list $xCC $xCT] {
+        mim $c$sd_ [sz CC w] [sz CC l] [expr {$s * $x}] $yMc
+        mim ${c}u$sd_ [sz CC w] [sz CC l] [expr {$s * $x}] $yMc1
+        # the upper MIM's plates joined to the lower one's: TopMetal1 over the gap at the centre,
+        # Metal5 (bottom plates, the input) 8 um beside it
+        rect m6 [expr {$s * $x - 1.0}] [expr {$yMc + $hyC - 1.0}] [expr {$s * $x + 1.0}] [expr {$yMc1 - $hyC + 1.0}]
+        rect m5 [expr {$s * $x - 9.0}] [expr {$yMc + $hyC - 0.5}] [expr {$s * $x - 7.0}] [expr {$yMc1 - $hyC + 0.5}] $in
+    }
     foreach m {MTR MTC} { device $m$sd_ nmos [wf $m] [sz $m l] [sz $m ng] [expr {$s * $xm($m)}] $yT1 }
     device MFS$sd_ nmos [wf MFS] [sz MFS l] [sz MFS ng] [expr {$s * $xm(MFS)}] $yT2
     device MCS$sd_ pmos [wf MCS] [sz MCS l] [sz MCS ng] [expr {$s * $xm(MCS)}] $yS1
@@ -679,7 +691,7 @@ foreach s {-1 1} sd_ {p n} in {inn inp} {
     for {set k 0} {$k <= [dv $cs nf]} {incr k} { if {$k % 2} { lappend od [ms $cs $k] } else { lappend ev [ms $cs $k] } }
     sdtrack vdd $cs [expr {$yS1 - 0.6}] $ev [list [ringx $cs $s] [expr {$s * $xjs(vdd)}]]
     ringtap vdd [ringx $cs $s] [expr {$yS1 - 0.6}]
-    sdtrack cs$sd_ $cs [expr {$yS1 + 0.6}] $od
+    sdtrack cs$sd_ $cs [expr {$yS1 + 0.6}] $od [expr {$s * ($x_outn + 1.0)}]
     set ev {}; set od {}
     for {set k 0} {$k <= [dv $cc nf]} {incr k} { if {$k % 2} { lappend od [ms $cc $k] } else { lappend ev [ms $cc $k] } }
     sdtrack cs$sd_ $cc [expr {$yS2 - 0.6}] $ev
@@ -720,7 +732,7 @@ foreach {net ys} [list cmc $yT_cmc vcn $yT_vcn vfn $yT_vfn vss [list $yT1 [expr 
 set xbl [expr {$x_vbp - 0.3}]
 set xbr [expr {$x_vcn + 0.3}]
 foreach net {vdd vbp vcp vcn vfn cmc vss} { hwire m3 $net $yb_($net) $xbl $xbr }
-set topM [expr {$yM0 + 2 * $hxC}]
+set topM [expr {$yMc1 + $hyC}]
 
 # ======== trunks ========
 foreach s {-1 1} sd_ {p n} {

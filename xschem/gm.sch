@@ -551,41 +551,41 @@ C {lab_pin.sym} 0 2230 0 1 {name=l158 lab=sn}
 T {R_S 5.75 k (6u/25u, k = 2) between the split-tail sources (no DC): R_S' = R_S + 2/gm1, Gm 184 uS near the best code} 150 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 2200 0 0 {name=CCp
 model=cap_cmim
-w=28.6u
-l=28.6u
-m=1
+w=30u
+l=17.15u
+m=2
 spiceprefix=X
 }
 C {lab_pin.sym} 900 2170 0 1 {name=l159 lab=csp}
 C {lab_pin.sym} 900 2230 0 1 {name=l160 lab=inn}
 C {sg13g2_pr/cap_cmim.sym} 1350 2200 0 0 {name=CTp
 model=cap_cmim
-w=28.6u
-l=28.6u
-m=1
+w=30u
+l=17.15u
+m=2
 spiceprefix=X
 }
 C {lab_pin.sym} 1350 2170 0 1 {name=l163 lab=trp}
 C {lab_pin.sym} 1350 2230 0 1 {name=l164 lab=inn}
 C {sg13g2_pr/cap_cmim.sym} 1800 2200 0 0 {name=CCn
 model=cap_cmim
-w=28.6u
-l=28.6u
-m=1
+w=30u
+l=17.15u
+m=2
 spiceprefix=X
 }
 C {lab_pin.sym} 1800 2170 0 1 {name=l161 lab=csn}
 C {lab_pin.sym} 1800 2230 0 1 {name=l162 lab=inp}
 C {sg13g2_pr/cap_cmim.sym} 2250 2200 0 0 {name=CTn
 model=cap_cmim
-w=28.6u
-l=28.6u
-m=1
+w=30u
+l=17.15u
+m=2
 spiceprefix=X
 }
 C {lab_pin.sym} 2250 2170 0 1 {name=l165 lab=trn}
 C {lab_pin.sym} 2250 2230 0 1 {name=l166 lab=inp}
-T {C_C, the phase-delay capacitor, as four MIMs of 1.23 pF (28.6u x 28.6u): from inn into the cascode sources of outp's fixed CM path (cs_p under MCC, tr_p under MTC), from inp into those of outn, bottom plate on the input (an integrator node, which absorbs it). These nodes carry no signal of their own, so the injected current leaves at the output as s*C*v(other input): a lead C_S/(2*Gm), C_S the two MIMs of a side, which at the best code (Gm = 2*pi*fc*C_node) is a ratio of MIMs, flat over the corners as the mirror's lag is. Across R_S, the technique's place, its lead went as R_S*C_C (x1.7 and x0.54 over the corners) and held +-1.5 deg only with the mirror at a quarter of this area. Sized on the extracted cell to centre its phase at 2 MHz (gm_cell bench)} 1050 2260 0 0 0.2 0.2 {}
+T {C_C, the phase-delay capacitor, as four capacitors of 1.55 pF, each two MIMs of 30u x 17.15u in parallel (m = 2: the kit's Magic generator draws a cap_cmim 30 um a side at most): from inn into the cascode sources of outp's fixed CM path (cs_p under MCC, tr_p under MTC), from inp into those of outn, bottom plate on the input (an integrator node, which absorbs it). These nodes carry no signal of their own, so the injected current leaves at the output as s*C*v(other input): a lead C_S/(2*Gm), C_S the two MIMs of a side, which at the best code (Gm = 2*pi*fc*C_node) is a ratio of MIMs, flat over the corners as the mirror's lag is. Across R_S, the technique's place, its lead went as R_S*C_C (x1.7 and x0.54 over the corners) and held +-1.5 deg only with the mirror at a quarter of this area. Sized on the extracted cell to centre its phase at 2 MHz: gm_cell bench, gm, bias and tdac extracted, +0.12 deg tt, +0.53 ss_cold, -0.52 ff_hot (one 28.6u x 28.6u MIM each: -1.09, -0.80, -1.62)} 1050 2260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 880 0 0 {name=MFSp
 l=12u
 w=4.2u

@@ -205,6 +205,24 @@ owner's.
 - **cmfb_cell read a recovery time of 10 us (its window) at ff_hot** (cmfb configuration, extracted
   cmfb and bias). Cause: the bench timed the CM level into 20 mV of vcm, and the loop's static CM
   error at ff_hot is 22.7 mV. Fix: the time into 20 mV of the settled level.
+- **gm at k = 2: fp, fn and tp drain strips mis-assigned** (LVS, `signoff run signoff/gm.toml
+  --only drc,lvs`: 22 PMOS against 20, fp fingers with both ends on dn). Cause: the script took
+  every strip between two fingers of one device as its drain, so a run of four fingers had three
+  drains in a row. Fix: drains and supplies alternate within a run.
+- **gm at k = 2: inn's two MIM bottom plates open** (LVS, same run). Cause: M1N's gate track
+  stopped short of the input trunk. Fix: the track reaches the trunk.
+- **gm at k = 2: M3.d on six ring taps, M4.d on the tail's sn via** (DRC, same run). Cause: taps of
+  the rings under the MIMs with no track (Metal3 under the minimum area); the sn trunk began at
+  R_S's end, above the tail's sn track (an isolated via, the tails' sn open). Fix: those taps
+  dropped (the rings tie the substrate), the trunk from the tails' track.
+- **gm: C_C above 30 um failed DRC and LVS** (MIM.e, TM1.b, top plates open, at 31.6u and 32.4u).
+  Cause: the kit's Magic generator draws a cap_cmim 30 um a side at most (wmax, lmax in
+  ihp-sg13g2-cap.tcl) and clamps a larger one without an error, so the script's tabs missed the
+  plates. Fix: each C_C as two MIMs 30u wide in parallel (m = 2), one over the other, plates joined.
+- **gm drawn: phase -1.09 deg tt, -0.80 ss_cold, -1.62 ff_hot at the schematic's C_C**
+  (28.6u x 28.6u; gm_cell, gm, bias and tdac extracted; the schematic reads -0.45, -0.15, -0.96).
+  Cause: the drawn cell's wiring and junctions, about 0.6 deg of flat lag. Fix: C_C 2 x 30u x
+  17.15u (1.55 pF against 1.23), from two runs at 16.4u and 17.6u (mid-points -0.25 and +0.16 deg).
 
 ## The model bench
 
