@@ -10,40 +10,43 @@
 #   the gm columns and right of the cmfb pair; under them a band of horizontal Metal5 buses, one a
 #   net, each port of bq_hq labelled on its bus; under the band the capacitor array.
 # Wiring: from each port of a cell a via stack up to Metal5 and a straight Metal5 stub to its net's
-# trunk in the nearest channel (Metal5 over the cells is free: gm uses it only for C_C's MIMs in its top
-# band, which no stub crosses); trunks down to the buses. The array's street lines (Metal4) rise to the same buses.
+# trunk in the nearest channel (Metal5 over the cells is free: gm uses it only for C_C's MIMs in
+# its top band, which no stub crosses); trunks down to the buses. The array's street lines (Metal4)
+# rise to the same buses.
 #
 # Capacitor array: 17 x 10 units of one cap_cmim (the kit's generator), the outer ring dummies (both
 # plates on vss), inside 15 x 8 units:  A = C1a (top plate n1p, bottom n1n), B = C1b (n1n, n1p),
-# P = C2a (outp, outn), Q = C2b (outn, outp): 47 A, 47 B, 13 P, 13 Q. The pattern is point-symmetric
+# P = C2a (outp, outn), Q = C2b (outn, outp): 50 A, 50 B, 10 P, 10 Q. The pattern is point-symmetric
 # about the array's centre with A<->B and P<->Q, and mirror-symmetric left to right, so C1 and C2
-# each have their centroid at the centre (the script checks it); A and B lie within 1/94 of a row
-# pitch of it, P and Q within 1/26 (each half has an odd count on each side of the centre line,
-# so no pattern of an even row count puts a half exactly there). The halves stay anti-parallel:
+# each have their centroid at the centre (the script checks it), and so do A, B, P and Q (each
+# half has an even count on each side of the centre line). The halves stay anti-parallel:
 # each node carries half of each bottom plate.
 # Each unit reaches the lines of the street on its left: its bottom plate by a Metal5 tab, its top
 # plate by a TopMetal1 tab to a TopVia1 on a Metal5 island; each street holds five lines, n1p n1n
 # vss outp outn (vss a shield between n1 and n2), each pair's order swapped in every other street.
 
 # ---- sizes ----
-# C1 = 94 units and C2 = 26 (spice/bq_hq.spice: the node totals at k = 2 less the gates, wiring and
-# the driven cells' C_C loads). Unit side 11.86u, as at k = 1, until the drawn section sets it.
-set unit 11.86
+# C1 = 100 units and C2 = 20, unit 11.94u, set on the extracted section (bq_hq_ac, tt): at the
+# schematic's 94 and 26 of 11.86u (spice/bq_hq.spice's first fit) Q read 1.480 at tt, since the
+# drawn gm's larger C_C loads the nodes and leads; 98 and 22 read 1.546, 100 and 20 1.589 at tt,
+# 1.595 at ss_cold, 1.614 at ff_hot; the unit from 11.86u to 11.94u moves f0 at tt's best code from
+# 2.019 to about 2.0 MHz.
+set unit 11.94
 set pattern {
     DDDDDDDDDDDDDDDDD
-    DABBABQABAQBABBAD
-    DBAPAQBPAPBQAPABD
-    DBAABAPBABPABAABD
-    DABABQBAPABQBABAD
-    DBABAPABQBAPABABD
-    DABBABQABAQBABBAD
-    DABQBPAQBQAPBQBAD
-    DBAABAPBABPABAABD
+    DBABABABABABABABD
+    DABABABPQPBABABAD
+    DABQAABABABAAQBAD
+    DPABBQABPBAQBBAPD
+    DQBAAPBAQABPAABQD
+    DBAPBBABABABBPABD
+    DBABABAQPQABABABD
+    DABABABABABABABAD
     DDDDDDDDDDDDDDDDD
 }
 # the nets of each kind of unit: top plate, bottom plate
 array set plates {A {n1p n1n} B {n1n n1p} P {outp outn} Q {outn outp} D {vss vss}}
-set count(C1) 94; set count(C2) 26
+set count(C1) 100; set count(C2) 20
 
 source [file join [file dirname [info script]] draw.tcl]
 set wires {}
