@@ -223,6 +223,16 @@ owner's.
   (28.6u x 28.6u; gm_cell, gm, bias and tdac extracted; the schematic reads -0.45, -0.15, -0.96).
   Cause: the drawn cell's wiring and junctions, about 0.6 deg of flat lag. Fix: C_C 2 x 30u x
   17.15u (1.55 pF against 1.23), from two runs at 16.4u and 17.6u (mid-points -0.25 and +0.16 deg).
+- **bq_hq around the k = 2 gm: Q 1.480 at tt with the schematic's first fit** (47 + 47 C1 and
+  13 + 13 C2 units of 11.86u; bq_hq_ac, tt, extracted: f0 2.002 MHz at code 33). Cause: the drawn
+  gm's C_C, 1.55 pF against the 1.23 pF of the fit, loads each node more and leads it (its load
+  has a conductance through the cascode's 1/gm). Fix: 50 + 50 and 10 + 10 units (98/22 read
+  1.546), unit 11.94u for f0 at the best code: Q 1.595, 1.601, 1.619 and f0 1.999, 1.986,
+  1.996 MHz at tt, ss_cold, ff_hot (`signoff run signoff/bq_hq.toml`).
+- **bq_hq: no pattern of 15 x 8 units puts each half of 13 + 13 C2 units on the centre** (the
+  pattern search). Cause: point symmetry with an even row count leaves an odd count of a half's
+  units on each side of the centre line, each at an odd half-pitch. Fix: moot at 10 + 10, where A,
+  B, P and Q all sit on the centre.
 
 ## The model bench
 
