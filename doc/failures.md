@@ -233,6 +233,11 @@ owner's.
   pattern search). Cause: point symmetry with an even row count leaves an odd count of a half's
   units on each side of the centre line, each at an odd half-pitch. Fix: moot at 10 + 10, where A,
   B, P and Q all sit on the centre.
+- **The R_S-half fault no longer fails the cutoff row** (tune, ff_hot, patched copy, every drawn
+  cell extracted: best code 1, 1.981 MHz; code 0 1.937 MHz). Cause: I_T0 at 32 LSB gives ff_hot
+  room below its best code (15), and the tuner takes up the fault's Gm; no corner tunes higher at
+  code 0. It shows in THD: -38.77 dBc at ff_hot against -46.14 (thd bench). Left open: the fault's
+  row in signoff/snelltune.toml (spec:cutoff) is not the layout's to change.
 
 ## The model bench
 
