@@ -205,6 +205,39 @@ owner's.
 - **cmfb_cell read a recovery time of 10 us (its window) at ff_hot** (cmfb configuration, extracted
   cmfb and bias). Cause: the bench timed the CM level into 20 mV of vcm, and the loop's static CM
   error at ff_hot is 22.7 mV. Fix: the time into 20 mV of the settled level.
+- **gm at k = 2: fp, fn and tp drain strips mis-assigned** (LVS, `signoff run signoff/gm.toml
+  --only drc,lvs`: 22 PMOS against 20, fp fingers with both ends on dn). Cause: the script took
+  every strip between two fingers of one device as its drain, so a run of four fingers had three
+  drains in a row. Fix: drains and supplies alternate within a run.
+- **gm at k = 2: inn's two MIM bottom plates open** (LVS, same run). Cause: M1N's gate track
+  stopped short of the input trunk. Fix: the track reaches the trunk.
+- **gm at k = 2: M3.d on six ring taps, M4.d on the tail's sn via** (DRC, same run). Cause: taps of
+  the rings under the MIMs with no track (Metal3 under the minimum area); the sn trunk began at
+  R_S's end, above the tail's sn track (an isolated via, the tails' sn open). Fix: those taps
+  dropped (the rings tie the substrate), the trunk from the tails' track.
+- **gm: C_C above 30 um failed DRC and LVS** (MIM.e, TM1.b, top plates open, at 31.6u and 32.4u).
+  Cause: the kit's Magic generator draws a cap_cmim 30 um a side at most (wmax, lmax in
+  ihp-sg13g2-cap.tcl) and clamps a larger one without an error, so the script's tabs missed the
+  plates. Fix: each C_C as two MIMs 30u wide in parallel (m = 2), one over the other, plates joined.
+- **gm drawn: phase -1.09 deg tt, -0.80 ss_cold, -1.62 ff_hot at the schematic's C_C**
+  (28.6u x 28.6u; gm_cell, gm, bias and tdac extracted; the schematic reads -0.45, -0.15, -0.96).
+  Cause: the drawn cell's wiring and junctions, about 0.6 deg of flat lag. Fix: C_C 2 x 30u x
+  17.15u (1.55 pF against 1.23), from two runs at 16.4u and 17.6u (mid-points -0.25 and +0.16 deg).
+- **bq_hq around the k = 2 gm: Q 1.480 at tt with the schematic's first fit** (47 + 47 C1 and
+  13 + 13 C2 units of 11.86u; bq_hq_ac, tt, extracted: f0 2.002 MHz at code 33). Cause: the drawn
+  gm's C_C, 1.55 pF against the 1.23 pF of the fit, loads each node more and leads it (its load
+  has a conductance through the cascode's 1/gm). Fix: 50 + 50 and 10 + 10 units (98/22 read
+  1.546), unit 11.94u for f0 at the best code: Q 1.595, 1.601, 1.619 and f0 1.999, 1.986,
+  1.996 MHz at tt, ss_cold, ff_hot (`signoff run signoff/bq_hq.toml`).
+- **bq_hq: no pattern of 15 x 8 units puts each half of 13 + 13 C2 units on the centre** (the
+  pattern search). Cause: point symmetry with an even row count leaves an odd count of a half's
+  units on each side of the centre line, each at an odd half-pitch. Fix: moot at 10 + 10, where A,
+  B, P and Q all sit on the centre.
+- **The R_S-half fault no longer fails the cutoff row** (tune, ff_hot, patched copy, every drawn
+  cell extracted: best code 1, 1.981 MHz; code 0 1.937 MHz). Cause: I_T0 at 32 LSB gives ff_hot
+  room below its best code (15), and the tuner takes up the fault's Gm; no corner tunes higher at
+  code 0. It shows in THD: -38.77 dBc at ff_hot against -46.14 (thd bench). Left open: the fault's
+  row in signoff/snelltune.toml (spec:cutoff) is not the layout's to change.
 
 ## The model bench
 
