@@ -44,3 +44,6 @@ xnext np nn onp onn cmc vtp vtn vfp vfn vbp vcp vcn vdd vss gm
 vonp onp vhold 0
 vonn onn vhold 0
 .options method=gear reltol=1e-4
+* the first point of a DC sweep gets the DC-sweep iteration limit (itl2, 50): at ss_cold the first
+* point of the cmc sweep (0.4 V) then failed every stepping that a lone operating point passes
+.options itl2=200

@@ -9,7 +9,8 @@
 *   ac_tr.txt: v(outp,outn) for vin (ac 1), 10 kHz to 31.6 MHz, 50 points a decade
 *   noise_tr.txt: input-referred noise density, 10 kHz to 2 MHz, 20 points a decade, and on the
 *     log "modelfilter: vn_in_total V" (integrated, the noise bench's figure at this code)
-* KLU for the operating points of the AC runs (as in tune); .noise on the default solver.
+* The default solver throughout (.noise needs it too): on KLU the filter's operating point at
+* code 32 found the matrix singular at tt and fell back to a transient one (model bench, schematic).
 iz1p 0 a1p dc 0 ac 0
 iz1n a1n 0 dc 0 ac 0
 iz2p 0 h1p dc 0 ac 0
@@ -20,7 +21,6 @@ iz4p 0 l1p dc 0 ac 0
 iz4n l1n 0 dc 0 ac 0
 iz5p 0 outp dc 0 ac 0
 iz5n outn 0 dc 0 ac 0
-.options klu
 .control
 setplot const
 let vsup = @vdd[dc]
