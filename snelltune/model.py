@@ -1,8 +1,9 @@
 """snelltune model of errors and noise.
 
 The filter as the designer draws it on paper: ten equal transconductors on five integrator nodes,
-each node a capacitance and the output conductances of the cells that drive it. Every parameter
-comes from block simulations of the run (snelltune/model_bench.py); nothing here is a design value.
+each node a capacitance, the output conductances of the cells that drive it, and the loss of the
+gm inputs on it. Every parameter comes from block simulations of the run
+(snelltune/model_bench.py); nothing here is a design value.
 
 Conventions. Node voltages are differential, v = v(p) - v(n). A current i "into a node" flows into
 its p side and out of its n side; a floating capacitance C across the pair then takes i = s*C*v
@@ -11,11 +12,14 @@ it drives i = -Gm(s)*v_in into the node on its outputs. A cell whose inputs are 
 
 With node voltages V, the filter input vin, and currents J injected at the nodes,
 
-    Y(s) V = b(s) vin + J,   Y[m, m] = s*C_m + n_m*g_o + sum of Gm(s) of cells from m to m,
+    Y(s) V = b(s) vin + J,   Y[m, m] = s*C_m - s^2*L_m + n_m*g_o + sum of Gm(s) of cells from m to m,
                              Y[m, j] = sigma*Gm(s) for a cell from node j to node m,
                              b[m]    = -sigma*Gm(s) for the input cell (sigma = -1: crossed),
 
-and H(s) = V_out/vin. Noise, distortion and offset enter as currents at a cell's output node: a
+and H(s) = V_out/vin. L_m is the node's loss: each gm input on the node loads it with its C_C, a
+capacitance C_x seen through the 1/gm_x of the cascode source it drives (the outputs' fixed CM
+paths), s*C_x/(1 + s*C_x/gm_x) = s*C_x - s^2*C_x^2/gm_x + ..., so the node's conductance grows as
+w^2*L_m with L_m the sum of C_x^2/gm_x (F s); its C_x is part of C_m. Noise, distortion and offset enter as currents at a cell's output node: a
 cell with input-referred noise or offset e adds -sigma*Gm*e; its third-order term adds
 -sigma*g3*u^3 for an input u.
 """
@@ -85,7 +89,8 @@ def fit_gm(f: Sequence[float], gm: Sequence[complex], nz: int = 2, npole: int = 
     """Rational fit of a measured Gm(jw) with nz zeros and npole poles, normalised to Gm(0).
 
     Sanathanan-Koerner iteration on N(s) - Gm*D(s) = 0, each step a linear least-squares problem
-    weighted by 1/|D| of the step before, frequency scaled to 1/(2*pi*f_max) for conditioning."""
+    weighted by 1/|D| of the step before, frequency scaled to 1/(2*pi*f_max) for conditioning. A
+    fit with a pole in the right half-plane is no transconductor and is refused."""
     f = np.asarray(f, dtype=float)
     gm = np.asarray(gm, dtype=complex)
     if f.ndim != 1 or f.shape != gm.shape or len(f) < nz + npole + 3:
@@ -112,7 +117,29 @@ def fit_gm(f: Sequence[float], gm: Sequence[complex], nz: int = 2, npole: int = 
         den = np.concatenate([[1.0], sol[nz:]])
         wt = 1.0 / np.abs(_poly(den, x))
     scale = w0 ** -np.arange(max(nz, npole) + 1)
-    return RationalGm(g0, num * scale[: nz + 1], den * scale[: npole + 1])
+    fit = RationalGm(g0, num * scale[: nz + 1], den * scale[: npole + 1])
+    if np.any(fit.poles_hz().real >= 0):
+        raise ModelError(f"Gm(f): the fit has a pole in the right half-plane ({fit.poles_hz()} Hz)")
+    return fit
+
+
+def gm_shorted(f: Sequence[float], gm_loaded: Sequence[complex], swing: Sequence[complex],
+               f_out: Sequence[float], y_out: Sequence[complex]) -> np.ndarray:
+    """Gm at shorted outputs from a cell run on loads: the cell's outputs carry i = Gm*v_in +
+    Y_out*v_out, so with the loaded Gm i/v_in and the outputs' swing v_out/v_in,
+
+        Gm = i/v_in - Y_out*(v_out/v_in).
+
+    The node equations take this Gm: a node's own capacitance, the outputs' with it, is C_m."""
+    f = np.asarray(f, dtype=float)
+    arrays = [np.asarray(a, dtype=complex) for a in (gm_loaded, swing, y_out)]
+    if (f.ndim != 1 or any(a.shape != f.shape for a in arrays) or np.shape(f_out) != f.shape
+            or not np.allclose(f_out, f)):
+        raise ModelError("Gm at shorted outputs: the runs' frequencies or shapes differ")
+    if not all(np.all(np.isfinite(a)) for a in arrays):
+        raise ModelError("Gm at shorted outputs: a value is not finite")
+    gm, sw, yo = arrays
+    return gm - yo * sw
 
 
 def fit_error(model: RationalGm, f: Sequence[float], gm: Sequence[complex]) -> Tuple[float, float]:
@@ -205,12 +232,14 @@ def gm_of_it(it_grid: Sequence[float], gm_grid: Sequence[float], it: np.ndarray 
 @dataclass
 class Filter:
     """The five nodes' capacitances (F, differential), the cells' common Gm(s) shape (normalised to
-    1 at DC), their Gm at DC, output conductance g_o (S, differential), and per-cell factors on Gm
+    1 at DC), their Gm at DC, output conductance g_o (S, differential), each node's loss L (F s,
+    differential: its conductance beyond the cells' outputs is w^2*L), and per-cell factors on Gm
     (1 for the nominal filter; the spread and sensitivity runs change them)."""
     c: Dict[str, float]
     shape: RationalGm
     gm0: float
     g_o: float
+    loss: Dict[str, float] = field(default_factory=dict)
     factors: Dict[str, float] = field(default_factory=dict)
 
     def gm(self, cell: str, s: np.ndarray | complex) -> np.ndarray:
@@ -223,7 +252,7 @@ class Filter:
         y = np.zeros((n, n), dtype=complex)
         b = np.zeros(n, dtype=complex)
         for name in NODES:
-            y[idx[name], idx[name]] += s * self.c[name]
+            y[idx[name], idx[name]] += s * self.c[name] - s ** 2 * self.loss.get(name, 0.0)
         for cell, src, sigma, dst in CELLS:
             y[idx[dst], idx[dst]] += self.g_o
             g = self.gm(cell, s)
@@ -340,15 +369,32 @@ def integrate_noise(f: np.ndarray, s: np.ndarray) -> float:
     return float(np.sqrt(np.sum(np.diff(f) * (s[1:] + s[:-1]) / 2)))
 
 
-def node_capacitance(z: np.ndarray, f: float, gm_self: Dict[str, complex]) -> Dict[str, float]:
-    """Each node's total capacitance from the nodes' impedance matrix Z (5x5, column k the node
-    voltages for a unit current into node k) at frequency f: Y = Z^-1, C_m = Im(Y_mm - the Gm of
-    the cells that load m with their own input)/w."""
+def outputs_on(name: str) -> int:
+    """The number of cell outputs on a node."""
+    return sum(1 for _cell, _src, _sigma, dst in CELLS if dst == name)
+
+
+def node_loads(z: np.ndarray, f: float, gm_self: Dict[str, complex], g_o: float) -> Tuple[Dict[str, float], Dict[str, float]]:
+    """Each node's total capacitance C_m and loss L_m from the nodes' impedance matrix Z (5x5,
+    column k the node voltages for a unit current into node k) at frequency f: with Y = Z^-1 and
+    Y_m = Y_mm less the Gm of the cells that load m with their own input,
+
+        C_m = Im(Y_m)/w,   L_m = (Re(Y_m) - n_m*g_o)/w^2,
+
+    n_m the cell outputs on m, each of conductance g_o: the conductance that the cells' outputs
+    leave over is the loss of the node's loads (w^2*L_m, see the module's equations)."""
     if z.shape != (len(NODES), len(NODES)) or not np.all(np.isfinite(z)):
         raise ModelError("impedance matrix: not 5 by 5 or not finite")
+    if not (np.isfinite(f) and f > 0 and np.isfinite(g_o)):
+        raise ModelError("impedance matrix: its frequency or the output conductance is not usable")
     y = np.linalg.inv(z)
     w = 2 * np.pi * f
-    return {name: float((y[k, k] - gm_self.get(name, 0)).imag / w) for k, name in enumerate(NODES)}
+    caps, loss = {}, {}
+    for k, name in enumerate(NODES):
+        ym = y[k, k] - gm_self.get(name, 0)
+        caps[name] = float(ym.imag / w)
+        loss[name] = float((ym.real - outputs_on(name) * g_o) / w ** 2)
+    return caps, loss
 
 
 def self_loads(shape: RationalGm, gm0: float, f: float) -> Dict[str, complex]:
@@ -389,6 +435,10 @@ def filter_from_record(rec: dict, code: int) -> Filter:
         gm = rec["gm_by_code_s"]
         if len(gm) != 64:
             raise ModelError("model record: gm_by_code_s does not hold 64 codes")
-        return Filter({k: float(v) for k, v in rec["caps_f"].items()}, shape, float(gm[code]), float(rec["g_o_s"]))
+        caps = {k: float(rec["caps_f"][k]) for k in NODES}
+        loss = {k: float(rec["loss_fs"][k]) for k in NODES}
+        if not all(np.isfinite(v) for v in list(caps.values()) + list(loss.values())):
+            raise ModelError("model record: a node's capacitance or loss is not finite")
+        return Filter(caps, shape, float(gm[code]), float(rec["g_o_s"]), loss)
     except (KeyError, TypeError, ValueError) as exc:
         raise ModelError(f"model record: {exc}") from exc

@@ -9,13 +9,14 @@ that include them. In order:
   1. tdac.sp      I_T at codes 0, 1, 2, 4, 8, 16, 32, 63 (the tdac and bias cells)
   2. gm_it.sp     Gm of one gm cell, loaded as in the filter, against I_T (0.25 to 32 uA)
   3. filter.sp    the five integrator nodes' impedance matrix at code 32 (a first look at the
-                  nodes' capacitances, to place the cell's runs near the best code)
+                  nodes' capacitances and losses, to place the cell's runs near the best code)
   4. cell.sp      the gm cell at I_T of that code: Gm(f), r_out, DC transfer, noise density, and
                   at the typical corner (the mismatch rows' corner) the sensitivity of its offset
                   and Gm to each device's threshold and current factor and to each resistor's
                   length
-  5. filter.sp    at the model's best code: impedance matrix (the capacitances the model uses),
-                  the response and .noise on transistors; once more if the best code moves
+  5. filter.sp    the impedance matrix at the model's best code (the capacitances and losses the
+                  model uses), again at the new best code while it moves; then, at the settled
+                  code, the response and .noise on transistors
 
 It prints "name = number" lines (signoff judges fc_err_pct and noise_err_pct) and writes
 model.json. It exits non-zero when a simulation or a reading fails.
@@ -46,6 +47,10 @@ NOISE_BAND = (10e3, 2e6)      # the noise row's band
 DV_STEP = 2e-3                # threshold step of a sensitivity run, V
 BETA_STEP = 0.02              # current-factor step, relative
 LEN_STEP = 0.01               # resistor length step, relative
+# zeros and poles of the fit of Gm(f): the cell's C_C lead through the CM paths' cascodes and its
+# mirror poles need 3 and 4 (cell run, tt and ff_hot, schematic: 0.001 % and 0.001 deg to 50 MHz;
+# 2 and 2 erred by 0.18 to 0.22 deg at 2 MHz and 3.7 % above 10 MHz)
+GM_FIT = (3, 4)
 
 
 class BenchError(RuntimeError):
@@ -367,22 +372,24 @@ def main() -> int:
                         filt_lines + [f".csparam code={code} full={1 if full else 0}",
                                       f".include {DECKS}/filter.sp"], run)
 
-    def caps_at(fz: np.ndarray, z: np.ndarray, shape, gm0) -> Dict[str, float]:
+    def loads_at(fz: np.ndarray, z: np.ndarray, shape, gm0, g_o) -> Tuple[Dict[str, float], Dict[str, float]]:
+        """The nodes' capacitances and losses at the matrix's frequency nearest the target."""
         k = int(np.argmin(np.abs(np.log(fz / TARGET_HZ))))
-        return mdl.node_capacitance(z[k], fz[k], mdl.self_loads(shape, gm0, fz[k]))
+        return mdl.node_loads(z[k], fz[k], mdl.self_loads(shape, gm0, fz[k]), g_o)
 
     flat = mdl.RationalGm(1.0, np.array([1.0]), np.array([1.0]))
     f_grid = np.logspace(4, np.log10(31.6e6), 251)
 
-    # 3. first look at the nodes' capacitances (code 32), and a first best code with flat Gm
+    # 3. first look at the nodes' capacitances and losses (code 32), and a first best code with
+    # flat Gm and no output conductance
     filter_run(32, full=False)
     fz, z = read_z(run)
-    caps0 = caps_at(fz, z, flat, gm_code[32])
+    caps0, loss0 = loads_at(fz, z, flat, gm_code[32], 0.0)
 
-    def fc_by_code(caps, shape, g_o) -> np.ndarray:
-        return np.array([mdl.Filter(caps, shape, gm_code[c], g_o).cutoff(f_grid) for c in range(64)])
+    def fc_by_code(caps, loss, shape, g_o) -> np.ndarray:
+        return np.array([mdl.Filter(caps, shape, gm_code[c], g_o, loss).cutoff(f_grid) for c in range(64)])
 
-    code1 = mdl.best_code(fc_by_code(caps0, flat, 0.0), TARGET_HZ)
+    code1 = mdl.best_code(fc_by_code(caps0, loss0, flat, 0.0), TARGET_HZ)
 
     # 4. the cell at I_T of that code
     # the sensitivity runs only at the typical corner, where the specification holds its mismatch
@@ -397,8 +404,10 @@ def main() -> int:
     for key in ("cmc", "rout", "id0"):
         if key not in vals:
             raise BenchError(f"cell: no {key} on the log")
-    fg, gmf = measure.read_ac(os.path.join(run, "gm_ac.txt"))
-    shape = mdl.fit_gm(fg, gmf)
+    fg, (gm_loaded, swing) = measure.read_ac(os.path.join(run, "gm_ac.txt"), 2)
+    fy, y_out = measure.read_ac(os.path.join(run, "yout_ac.txt"))
+    gmf = mdl.gm_shorted(fg, gm_loaded, swing, fy, y_out)
+    shape = mdl.fit_gm(fg, gmf, *GM_FIT)
     fit_mag, fit_ph = mdl.fit_error(shape, fg, gmf)
     dc = measure.read_columns(os.path.join(run, "gm_dc.txt"), 4)
     g1, g3, g5 = mdl.fit_cubic(dc[:, 3], dc[:, 1], 0.25)
@@ -412,21 +421,34 @@ def main() -> int:
     g_o = 1.0 / vals["rout"]
     gm_scale = shape.g0 / gm_code[code1]      # the cell run's Gm against the sweep's at that I_T
 
-    # 5. the filter at the model's best code, once more if the best code moves
-    code = mdl.best_code(fc_by_code(caps0, shape, g_o), TARGET_HZ)
-    for attempt in range(2):
-        log = filter_run(code, full=True)
+    # 5. the model's best code on the nodes' loads at that code, until the code repeats: where
+    # two codes each point at the other (the loads move with the code), the one whose cutoff on
+    # its own loads lies nearer the target; then the whole filter at that code
+    loads: Dict[int, Tuple[Dict[str, float], Dict[str, float]]] = {}
+    seen: List[int] = []
+    code = mdl.best_code(fc_by_code(caps0, loss0, shape, g_o), TARGET_HZ)
+    while True:
+        filter_run(code, full=False)
         fz, z = read_z(run)
-        caps = caps_at(fz, z, shape, gm_code[code])
-        fcs = fc_by_code(caps, shape, g_o)
-        new = mdl.best_code(fcs, TARGET_HZ)
+        loads[code] = loads_at(fz, z, shape, gm_code[code], g_o)
+        seen.append(code)
+        new = mdl.best_code(fc_by_code(*loads[code], shape, g_o), TARGET_HZ)
         if new == code:
             break
-        if attempt == 1:
-            raise BenchError(f"the model's best code does not settle: {code} then {new}")
+        if new in loads:
+            cycle = seen[seen.index(new):]
+            code = min(cycle, key=lambda c: abs(mdl.Filter(loads[c][0], shape, gm_code[c], g_o, loads[c][1])
+                                                .cutoff(f_grid) - TARGET_HZ))
+            break
+        if len(seen) == 4:
+            raise BenchError(f"the model's best code does not settle: {' then '.join(map(str, seen + [new]))}")
         code = new
+    log = filter_run(code, full=True)
+    fz, z = read_z(run)
+    caps, loss = loads_at(fz, z, shape, gm_code[code], g_o)
+    fcs = fc_by_code(caps, loss, shape, g_o)
 
-    flt = mdl.Filter(caps, shape, gm_code[code], g_o)
+    flt = mdl.Filter(caps, shape, gm_code[code], g_o, loss)
     fc_model = flt.cutoff(f_grid)
     ft, ht = measure.read_ac(os.path.join(run, "ac_tr.txt"))
     fc_tr = measure.cutoff(ft, ht)
@@ -443,7 +465,7 @@ def main() -> int:
     off = flt.offset_gain()
     sens_fc = {}
     for cell, *_ in mdl.CELLS:
-        p = mdl.Filter(caps, shape, gm_code[code], g_o, {cell: 1.01})
+        p = mdl.Filter(caps, shape, gm_code[code], g_o, loss, {cell: 1.01})
         sens_fc[cell] = (p.cutoff(f_grid) / fc_model - 1) / 0.01
 
     figures = {
@@ -472,8 +494,11 @@ def main() -> int:
         figures["fc_sigma_pct"] = np.sqrt(sum(v ** 2 for v in sens_fc.values())) * sig_gm_cell * 100
         figures["offset_cell_mv"] = sig_os_cell * 1e3
         figures["gm_sigma_cell_pct"] = sig_gm_cell * 100
+    w_t = 2 * np.pi * TARGET_HZ
     for name in mdl.NODES:
         figures[f"c_{name}_pf"] = caps[name] * 1e12
+    for name in mdl.NODES:
+        figures[f"g_{name}_us"] = w_t ** 2 * loss[name] * 1e6     # the node's loss at 2 MHz
     for name, value in figures.items():
         measure.emit(name, value)
     record = {
@@ -491,6 +516,7 @@ def main() -> int:
         "g_o_s": g_o, "g3": g3, "g5": g5,
         "noise_fit": {"s_w": s_w, "f_k": f_k, "alpha": alpha},
         "caps_f": caps,
+        "loss_fs": loss,
         "noise": {"f_hz": fn.tolist(), "model_v_rthz": np.sqrt(s_in_tr_grid).tolist(),
                   "transistor_v_rthz": vn_tr.tolist()},
         "offset_gain": off, "fc_sensitivity": sens_fc,

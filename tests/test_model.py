@@ -52,18 +52,76 @@ def test_error_is_positive_above_and_below():
         mdl.err_pct(2.0, 0.0)
 
 
-def test_node_capacitance_recovers_the_capacitances():
-    caps = {"a1": 7.3e-12, "h1": 11.8e-12, "a2": 4.5e-12, "l1": 4.6e-12, "out": 12.9e-12}
-    shape = mdl.RationalGm(1.0, np.array([1.0, 1 / (2 * np.pi * 40e6)]),
-                           np.array([1.0, 1 / (2 * np.pi * 30e6)]))
-    flt = mdl.Filter(caps, shape, 90e-6, 3e-9)
+CAPS = {"a1": 14.1e-12, "h1": 22.8e-12, "a2": 8.2e-12, "l1": 8.9e-12, "out": 21.4e-12}
+# two gm inputs on every node but the output (one): 1.2 uS each at 2 MHz, w^2 L
+LOSS = {name: n * 1.2e-6 / (2 * np.pi * 2e6) ** 2 for name, n in
+        (("a1", 2), ("h1", 2), ("a2", 2), ("l1", 2), ("out", 1))}
+SHAPE = mdl.RationalGm(1.0, np.array([1.0, 1 / (2 * np.pi * 40e6)]), np.array([1.0, 1 / (2 * np.pi * 30e6)]))
+
+
+def test_node_loads_recover_capacitance_and_loss():
+    """The nodes' impedance matrix of a filter with known capacitances, with its nodes' loss and
+    without: node_loads gives back both, and the loss it reads where there is none is zero."""
     f = 2e6
-    y, _ = flt.y_matrix(1j * 2 * np.pi * f)
-    got = mdl.node_capacitance(np.linalg.inv(y), f, mdl.self_loads(shape, 90e-6, f))
-    for name in caps:
-        assert got[name] == pytest.approx(caps[name], rel=1e-9)
+    for loss in (LOSS, {}):
+        flt = mdl.Filter(CAPS, SHAPE, 170e-6, 4e-9, loss)
+        y, _ = flt.y_matrix(1j * 2 * np.pi * f)
+        caps, got = mdl.node_loads(np.linalg.inv(y), f, mdl.self_loads(SHAPE, 170e-6, f), 4e-9)
+        for name in CAPS:
+            assert caps[name] == pytest.approx(CAPS[name], rel=1e-9)
+            assert got[name] == pytest.approx(loss.get(name, 0.0), rel=1e-6, abs=1e-9 * LOSS["out"])
+    # the loss is the node's conductance beyond its cells' outputs, growing as w^2
+    flt = mdl.Filter(CAPS, SHAPE, 170e-6, 4e-9, LOSS)
+    for fk in (0.5e6, 2e6, 6e6):
+        y, _ = flt.y_matrix(1j * 2 * np.pi * fk)
+        g_a2 = y[mdl.NODES.index("a2"), mdl.NODES.index("a2")].real - mdl.outputs_on("a2") * 4e-9
+        assert g_a2 == pytest.approx(2.4e-6 * (fk / 2e6) ** 2, rel=1e-9)
     with pytest.raises(mdl.ModelError):
-        mdl.node_capacitance(np.ones((4, 4)), f, {})
+        mdl.node_loads(np.ones((4, 4)), f, {}, 0.0)
+    with pytest.raises(mdl.ModelError):
+        mdl.node_loads(np.eye(5) * np.nan, f, {}, 0.0)
+    with pytest.raises(mdl.ModelError):
+        mdl.node_loads(np.eye(5), 0.0, {}, 0.0)
+
+
+def test_a_lossy_node_against_a_model_without_it_and_the_reverse():
+    """The nodes' loss lowers both biquads' Q and the cutoff. A model that leaves it out of a lossy
+    filter reads high, one that adds it to a lossless filter reads low; err_pct gives both as the
+    positive difference, and the model with the right loss agrees."""
+    f = np.logspace(4, 7.5, 801)
+    lossy = mdl.Filter(CAPS, SHAPE, 170e-6, 4e-9, LOSS)
+    lossless = mdl.Filter(CAPS, SHAPE, 170e-6, 4e-9)
+    fc_lossy, fc_lossless = lossy.cutoff(f), lossless.cutoff(f)
+    assert fc_lossless > fc_lossy * 1.005
+    for model, transistors in ((lossless, lossy), (lossy, lossless)):
+        err = mdl.err_pct(model.cutoff(f), transistors.cutoff(f))
+        assert err > 0.5
+    assert mdl.err_pct(mdl.Filter(CAPS, SHAPE, 170e-6, 4e-9, dict(LOSS)).cutoff(f), fc_lossy) == 0.0
+    peak = lambda flt: np.max(np.abs(flt.response(f)))
+    assert peak(lossy) < peak(lossless)
+
+
+def test_gm_at_shorted_outputs():
+    """A cell of known Gm and output admittance on a known load: the loaded Gm and the outputs'
+    swing give back Gm at shorted outputs; runs that disagree or hold nan fail."""
+    f = np.logspace(4, np.log10(50e6), 74)
+    s = 1j * 2 * np.pi * f
+    gm = 170e-6 * (1 - s / (2 * np.pi * 300e6)) / (1 + s / (2 * np.pi * 60e6))
+    y_out = 4e-9 + s * 0.4e-12
+    z_load = 1 / (1 / 2e3 + s * 0.7e-12)
+    # i = Gm v_in + Y_out v_out with v_out = -z_load i
+    i = gm / (1 + y_out * z_load)
+    swing = -z_load * i
+    got = mdl.gm_shorted(f, i, swing, f, y_out)
+    assert np.allclose(got, gm, rtol=1e-12)
+    lag = np.angle(i / gm, deg=True)[np.argmin(np.abs(f - 2e6))]
+    assert lag == pytest.approx(-np.degrees(2 * np.pi * 2e6 * 0.4e-12 * 2e3), rel=0.1)   # the loaded Gm's lag
+    with pytest.raises(mdl.ModelError):
+        mdl.gm_shorted(f, i, swing, f * 1.01, y_out)
+    with pytest.raises(mdl.ModelError):
+        mdl.gm_shorted(f, i, swing[:-1], f, y_out)
+    with pytest.raises(mdl.ModelError):
+        mdl.gm_shorted(f, i * np.nan, swing, f, y_out)
 
 
 def test_fit_gm_recovers_known_poles_and_zeros():
@@ -79,6 +137,18 @@ def test_fit_gm_recovers_known_poles_and_zeros():
         mdl.fit_gm(f[:4], g[:4])
     with pytest.raises(mdl.ModelError):
         mdl.fit_gm(f, g * np.nan)
+    # three zeros and four poles, as the model bench fits the cell
+    true = mdl.RationalGm(170e-6, np.poly(-2 * np.pi * np.array([16e6, 45e6 + 50e6j, 45e6 - 50e6j]))[::-1]
+                          / np.prod(2 * np.pi * np.array([16e6, 45e6 + 50e6j, 45e6 - 50e6j])).real,
+                          np.poly(-2 * np.pi * np.array([21e6, 37e6, 128e6, 500e6]))[::-1]
+                          / np.prod(2 * np.pi * np.array([21e6, 37e6, 128e6, 500e6])))
+    g = true(1j * 2 * np.pi * f)
+    fit = mdl.fit_gm(f, g, 3, 4)
+    assert max(mdl.fit_error(fit, f, g)) < 1e-3
+    # a pole in the right half-plane is refused
+    unstable = mdl.RationalGm(92e-6, np.array([1.0]), np.array([1.0, -1 / (2 * np.pi * 80e6)]))
+    with pytest.raises(mdl.ModelError):
+        mdl.fit_gm(f, unstable(1j * 2 * np.pi * f), 1, 1)
 
 
 def test_fit_cubic_and_noise_recover_known_terms():
@@ -202,7 +272,8 @@ def test_thd_adds_the_fifth_order_term():
 
 def record_of(flt, corner):
     return {"corner": corner, "code_best": 5, "g3": -300e-6, "g5": 0.0, "g_o_s": flt.g_o,
-            "caps_f": flt.c, "gm_by_code_s": list(np.linspace(0.5, 1.5, 64) * flt.gm0),
+            "caps_f": flt.c, "loss_fs": {name: 0.0 for name in mdl.NODES},
+            "gm_by_code_s": list(np.linspace(0.5, 1.5, 64) * flt.gm0),
             "gm_shape": {"g0": 1.0, "num": [1.0], "den": [1.0]}}
 
 
@@ -237,3 +308,21 @@ def test_records_from_model_files(tmp_path):
         model_records.main(str(tmp_path / "run"), str(out), str(tmp_path / "records.md"))
     with pytest.raises(mdl.ModelError):
         mdl.filter_from_record({"gm_shape": {}}, 0)
+
+
+def test_record_without_or_with_garbled_losses_fails():
+    """A model.json read back: the nodes' losses are carried into the filter; a record without
+    them, with a node missing, or with a value that is no number fails."""
+    flt = butterworth_filter()
+    rec = record_of(flt, "tt")
+    rec["loss_fs"] = dict(LOSS)
+    back = mdl.filter_from_record(rec, 5)
+    assert back.loss == pytest.approx(LOSS)
+    f = np.logspace(4, 7.5, 801)
+    assert back.cutoff(f) < mdl.filter_from_record(record_of(flt, "tt"), 5).cutoff(f)
+    for garble in (lambda r: r.pop("loss_fs"), lambda r: r["loss_fs"].pop("l1"),
+                   lambda r: r["loss_fs"].update(a2="lossy"), lambda r: r["loss_fs"].update(a2=float("nan"))):
+        bad = record_of(flt, "tt")
+        garble(bad)
+        with pytest.raises(mdl.ModelError):
+            mdl.filter_from_record(bad, 5)

@@ -3,8 +3,13 @@
 *   cmc    the cmc level that zeroes the outputs' CM current (what the cmfb does in the filter);
 *          every later analysis runs at it
 *   id0    the differential output current at vd = 0 (the nominal cell: zero but for rounding)
-*   gm_ac.txt  Gm(f) = (i(vsn) - i(vsp))/2 / v(inp,inn), 10 kHz to 50 MHz, 20 points a decade
-*   rout   differential output resistance (AC at 10 kHz, test source at the outputs)
+*   gm_ac.txt  the loaded Gm(f) = (i(vsn) - i(vsp))/2 / v(inp,inn) and the output's swing
+*          v(outp,outn)/v(inp,inn) on the 1 kohm loads, 10 kHz to 50 MHz, 20 points a decade
+*   yout_ac.txt  the differential output admittance (i(vsn) - i(vsp))/2 / v(outp,outn) with the
+*          input at rest (test sources at the outputs), same points: the model takes Gm at shorted
+*          outputs, loaded Gm less the output admittance times the swing (the nodes' own
+*          capacitance, the cells' outputs with it, is in the impedance matrix)
+*   rout   differential output resistance (the real part of 1/yout at 10 kHz)
 *   gm_dc.txt  the DC transfer: differential output current and v(inp,inn), vd -0.3 to 0.3 V
 *   noise.txt  input-referred noise density of the cell with its bias, 100 Hz to 20 MHz
 * The model's command appends the sensitivity runs (one threshold or current-factor step a device).
@@ -24,15 +29,18 @@ destroy $curplot
 * ---- Gm(f)
 ac dec 20 10k 50meg
 let gmf = (i(vsn) - i(vsp))/2/(v(inp) - v(inn))
-wrdata gm_ac.txt gmf
+let swing = (v(outp) - v(outn))/(v(inp) - v(inn))
+wrdata gm_ac.txt gmf swing
 destroy $curplot
 * ---- output resistance
 alter @vd[acmag] = 0
 alter @vhp[acmag] = 0.5
 alter @vhn[acmag] = 0.5
 alter @vhn[acphase] = 180
-ac lin 1 10k 10k
-let rod = real((v(outp) - v(outn))/((i(vsn) - i(vsp))/2))
+ac dec 20 10k 50meg
+let yod = ((i(vsn) - i(vsp))/2)/(v(outp) - v(outn))
+wrdata yout_ac.txt yod
+let rod = real(1/yod[0])
 echo "modelcell: rout $&rod"
 destroy $curplot
 alter @vhp[acmag] = 0

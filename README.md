@@ -92,8 +92,10 @@ contributions); design failures met on the way are `doc/failures.md`.
 ## The model
 
 `snelltune/model.py` is the filter on paper: ten equal transconductors on five integrator nodes,
-each node its total capacitance and the output conductances of the cells on it, each cell Gm(s) =
-Gm(I_T)·(rational fit of its parasitic poles and zeros). From it come the response at every code,
+each node its total capacitance, the output conductances of the cells on it and the loss of the
+gm inputs on it (each input's C_C reaches a cascode source through its 1/gm: a conductance that
+grows as ω²), each cell Gm(s) = Gm(I_T)·(rational fit, three zeros and four poles, of its Gm at
+shorted outputs). From it come the response at every code,
 THD and two-tone IM3 (the cell's third- and fifth-order terms carried through the sections), the
 input-referred noise (each cell's density carried to the output and back), and the offset and
 cutoff sigma (each cell's sigma, from its sensitivity to every device's threshold, current factor
@@ -101,9 +103,9 @@ and resistor length and the kit's mismatch coefficients, carried through the fil
 parameters come from block simulations that the command bench `model` (`snelltune/model_bench.py`,
 decks `benches/model/`) runs at the corner of each sign-off run, on the run's netlists (every drawn
 cell extracted): the tdac's I_T at the bit codes, one gm cell loaded as in the filter (Gm against
-I_T, Gm(f) from 10 kHz to 50 MHz, r_out, DC transfer, noise density, sensitivities), and each
-integrator node's capacitance from the nodes' impedance matrix in the whole filter (R14: the
-netlist's capacitors miss the gates and junctions). The same bench then runs the whole filter's AC
+I_T, Gm(f) from 10 kHz to 50 MHz with the output admittance, r_out, DC transfer, noise density,
+sensitivities), and each integrator node's capacitance and loss from the nodes' impedance matrix
+in the whole filter at 2 MHz (R14: the netlist's capacitors miss the gates and junctions). The same bench then runs the whole filter's AC
 and .noise at the model's best code; the model_cutoff and model_noise rows are the absolute
 differences.
 

@@ -228,3 +228,29 @@ owner's.
   group 28 minutes). Cause: signoff starts the command bench after the deck benches, and at ss_cold
   it ran 15 minutes, 9 of them the sensitivity runs. Fix: the sensitivity runs (offset and cutoff
   sigma) only at tt, the corner of the specification's mismatch rows.
+- **The model's cutoff 3.1 to 3.4 % above the transistors after the gm's C_C moved to the CM
+  paths** (model bench, schematic, with the loss left out: 2.0545 against 1.9864 MHz at tt, code 30;
+  3.09 % at ss_cold, 3.21 % at ff_hot). Cause: each gm input's C_C reaches a cascode source through
+  its 1/gm, so it loads its node with a conductance that grows as ω² (2.4 uS at 2 MHz on a node with
+  two inputs, read from the impedance matrix), which lowers both biquads' Q; the model kept Im(Y_mm)
+  alone. Fix: each node's loss L = (Re Y_mm less its self-loading cells' Gm and its outputs' g_o)/ω²
+  from the same matrix, in the node equations as -s²L. With it 0.87 % at tt, 0.80 % at ss_cold,
+  0.79 % at ff_hot.
+- **The rest of the model's error was its fit of Gm(f)** (model bench, schematic): the two-zero,
+  two-pole fit lagged the cell's Gm by 0.18 to 0.22° at 2 MHz (3.7 % and 1° above 10 MHz), and the
+  cell run's Gm was read on its 1 kohm loads, with the outputs' own capacitance, which the impedance
+  matrix already holds. Fix: Gm at shorted outputs (loaded Gm less the output admittance times the
+  outputs' swing), fitted with three zeros and four poles (0.001 % and 0.001° to 50 MHz); a fit with
+  a pole in the right half-plane is refused. Cutoff error 0.42 % at tt, 0.14 % at ss_cold, 0.26 %
+  at ff_hot; noise 2.1, 1.8 and 2.0 %.
+- **The model's best code did not settle at ff_hot** (model bench, schematic: 11 then 10). Cause:
+  the nodes' loads move with the code, and with two codes each pointing at the other the bench gave
+  up after two filter runs. Fix: impedance-matrix runs until a code repeats, then of the codes in the
+  cycle the one whose cutoff on its own loads lies nearest 2.0 MHz, and the whole filter's AC and
+  .noise once, at that code.
+- **The model bench fell back to transient operating points** (model bench, schematic, at the
+  committed k = 2 cell): at tt the filter's matrix on KLU was singular at code 32 ("check node
+  ...#NOI", every stepping failed); at ss_cold the cell fixture's cmc sweep failed at its first point
+  (0.4 V), which a DC sweep solves with its own iteration limit itl2 = 50. Fix: the filter's decks on
+  the default solver; itl2 = 200 in the cell fixture.
+
