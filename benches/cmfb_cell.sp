@@ -1,21 +1,24 @@
 * cmfb cell bench: CM loop gain of the cmfb with a stand-in of its filter node load
 *
-* The cmfb drives the stand-in of one integrator node pair (vp, vn). Per node side: a cascoded
-* PMOS source of ntrim x 2.5 uA (the gm cells' fixed CM sources) and ntrim trim devices
-* (sg13_hv_nmos w=2u l=2u, gate on ctl) under NMOS cascodes, the node's CM capacitance cnode
-* and a resistor rnode to mid-supply for the node's CM resistance (the gm outputs' r_out; 1e12 =
-* the stand-in's own cascodes only). The loop is broken on the ctl -> trim-gate wire only, with
-* Middlebrook's double injection (a voltage run and a current run, loading kept on both sides).
-* Bias comes from the bias cell (vbn, vcm, the gm's source and cascode gates); the stand-in's
-* devices are the gm cell's CM source (8u/6u on vbp, cascode 2u/1u on vcp) and trim (2u/2u on ctl,
-* cascode 2u/2u on vcn).
+* The cmfb drives the stand-in of one integrator node pair (vp, vn). Per node side, ntrim gm
+* cells' fixed CM paths as the gm draws them: the CM source (sg13_hv_pmos 32u/6u ng=4 on vbp, about
+* 10 uA) under its cascode (40u/1u ng=8 on vcp), and the trim (sg13_hv_nmos 4u/2u ng=2, gate on
+* ctl) under its cascode (40u/1u ng=8 on vcn) with the fixed sink (4.2u/12u on vfn, about 4 uA)
+* in the trim's drain node; the node's CM capacitance cnode and a resistor rnode to mid-supply for
+* the node's CM resistance (the gm outputs' r_out; 1e12 = the stand-in's own cascodes only). Each
+* filter node carries the C_C of the cells it drives (into their CM paths' cascode sources, low
+* impedance): about 2.5 to 6 pF a side of CM capacitance. The loop is broken on the ctl ->
+* trim-gate wire only, with Middlebrook's double injection (a voltage run and a current run,
+* loading kept on both sides). Bias comes from the bias cell (vbn, vcm, vfn, and the gm's source
+* and cascode gates). It cannot see two nodes' coupling through C_C (the filter's cmloop bench
+* judges that).
 *
 * Prints: cm_err_mv (closed-loop node CM - vcm), i_cell_ua (cmfb supply current), pm_deg,
-* f_unity_mhz and dc_gain_db (worst over ntrim 1..3, cnode 0.14p/2.44p, rnode 1M/100M/1e12; the
-* stand-in's own devices add about 57 fF a node, so the node totals are 0.2 pF and 2.5 pF),
+* f_unity_mhz and dc_gain_db (worst over ntrim 1..3, cnode 2.45p/5.9p, rnode 1M/100M/1e12; the
+* stand-in's own devices add 30 to 90 fF a node, so the node totals are 2.5 pF and 6 pF),
 * the DDA's open-loop CM range and rail currents, and the recovery time from a node pair at
 * either rail.
-.param ntrim=3 cnode=0.14p rnode=1e12 vic=0
+.param ntrim=3 cnode=2.45p rnode=1e12 vic=0
 .csparam vdd={vdd}
 .options method=gear reltol=1e-4
 
@@ -40,29 +43,33 @@ iinj 0 m dc 0 ac 0
 * ctl wiring to three gm cells: about 400 um of metal at 0.1 fF/um, estimate
 xcw ctlq 0 cparasitic C=40f
 
-* node stand-in, side p
-xpsp sp vbp vdd vdd sg13_hv_pmos w=8u l=6u ng=1 m={ntrim}
-xpcp vp vcp sp vdd sg13_hv_pmos w=2u l=1u ng=1 m={ntrim}
-xncp vp vcn dp 0 sg13_hv_nmos w=2u l=2u ng=1 m={ntrim}
-xntp dp ctlq 0 0 sg13_hv_nmos w=2u l=2u ng=1 m={ntrim}
+* node stand-in, side p: the gm's CM source MCS and cascode MCC, trim MTR, its cascode MTC and
+* the fixed sink MFS, m = ntrim cells (bench-only devices: m is fine here)
+xpsp sp vbp vdd vdd sg13_hv_pmos w=32u l=6u ng=4 m={ntrim}
+xpcp vp vcp sp vdd sg13_hv_pmos w=40u l=1u ng=8 m={ntrim}
+xncp vp vcn dp 0 sg13_hv_nmos w=40u l=1u ng=8 m={ntrim}
+xntp dp ctlq 0 0 sg13_hv_nmos w=4u l=2u ng=2 m={ntrim}
+xnfp dp vfn 0 0 sg13_hv_nmos w=4.2u l=12u ng=1 m={ntrim}
 cnp vp 0 {cnode}
 rnp vp vrn {rnode}
 * node stand-in, side n
-xpsn sn vbp vdd vdd sg13_hv_pmos w=8u l=6u ng=1 m={ntrim}
-xpcn vn vcp sn vdd sg13_hv_pmos w=2u l=1u ng=1 m={ntrim}
-xncn vn vcn dn 0 sg13_hv_nmos w=2u l=2u ng=1 m={ntrim}
-xntn dn ctlq 0 0 sg13_hv_nmos w=2u l=2u ng=1 m={ntrim}
+xpsn sn vbp vdd vdd sg13_hv_pmos w=32u l=6u ng=4 m={ntrim}
+xpcn vn vcp sn vdd sg13_hv_pmos w=40u l=1u ng=8 m={ntrim}
+xncn vn vcn dn 0 sg13_hv_nmos w=40u l=1u ng=8 m={ntrim}
+xntn dn ctlq 0 0 sg13_hv_nmos w=4u l=2u ng=2 m={ntrim}
+xnfn dn vfn 0 0 sg13_hv_nmos w=4.2u l=12u ng=1 m={ntrim}
 cnn vn 0 {cnode}
 rnn vn vrn {rnode}
 vrn vrn 0 {vdd/2}
 .ic v(vp)={vic} v(vn)={vic}
 
-* open-loop copy for the DDA's CM transfer: both inputs on vsw, ctl on three trims whose
-* cascoded drains sit at mid-supply (ammeter vtro)
+* open-loop copy for the DDA's CM transfer: both inputs on vsw, ctl on three trims of the gm's
+* size whose cascoded drains sit at mid-supply (ammeter vtro; no fixed sink, so that vtro reads
+* the trims' current alone)
 vsw vsw 0 {vdd/2}
 xol vsw vsw vcm ctlo vbn vdd 0 cmfb
-xolt dco ctlo 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=3
-xolc dvo vcn dco 0 sg13_hv_nmos w=2u l=1u ng=1 m=3
+xolt dco ctlo 0 0 sg13_hv_nmos w=4u l=2u ng=2 m=3
+xolc dvo vcn dco 0 sg13_hv_nmos w=40u l=1u ng=8 m=3
 vtro dvo 0 {vdd/2}
 
 .control
@@ -127,7 +134,7 @@ set pmmin = 1000
 set fumax = 0
 set dcmin = 1000
 foreach nn 1 2 3
-  foreach cc 0.14p 2.44p
+  foreach cc 2.45p 5.9p
     foreach rr 1e6 1e8 1e12
       alterparam ntrim = $nn
       alterparam cnode = $cc
@@ -184,11 +191,11 @@ echo "worst pm case: $pmcase"
 echo "f_unity_mhz = $fumax"
 echo "dc_gain_db = $dcmin"
 
-* ---- recovery from a node pair at either rail (ntrim 1, 2.5 pF: the slowest), to within 20 mV
+* ---- recovery from a node pair at either rail (ntrim 1, 6 pF: the slowest), to within 20 mV
 * of its settled CM level (the static CM error, about 20 mV, is not counted) ----
 foreach vv 0 $&vdd
   alterparam ntrim = 1
-  alterparam cnode = 2.44p
+  alterparam cnode = 5.9p
   alterparam rnode = 1e12
   alterparam vic = $vv
   reset

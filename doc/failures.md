@@ -76,6 +76,15 @@ Short notes, newest block last. "Run" names the bench, corner and netlist (schem
   (MK1..MK5, 0.26 to 0.33 nA into vtn) gives code 0 an operating point; no run log at the corners
   or crossings shows the fallback since (signoff run of every configuration; `make crossings`).
 
+- **The CM loops' static error grew with the k = 2 trim's current** (cmfb_cell, the gm's CM paths
+  at k = 2 as stand-ins, ntrim 3, open node): cm_err_mv +19.8 at tt, +17.4 at ss_cold, +21.6 at
+  ff_hot on the schematic cmfb and bias, +51.6, +45.0 and +57.0 on the drawn ones, against -18.7 mV
+  with the k = 1 stand-ins (tt). Cause: the trim 4u/2u carries the CM source's 9.8 uA less the
+  fixed sink's 4.2 uA, 5.6 uA (6.2 uA on the drawn bias's vbp), against 2.5 uA in 2u/2u before, so
+  ctl sits higher and the DDA further from balance (about 17 uA/V a trim, open-loop copy). Left for
+  the cell: a sink that leaves the trim k times its first current (5 uA) holds ctl's first level.
+  The replica's margin is not moved by it (84.0 to 85.7 deg).
+
 ## The offset redesign (three attempts; the row stays unmet)
 
 The offset row asks for 8 mV sigma (offset bench, tt, 30 samples). The first cut read 21.1 mV. Its
