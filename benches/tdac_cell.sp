@@ -1,7 +1,10 @@
-tdac_cell: 6-bit tune-current DAC, all 64 codes, I_T read in one copy of each reference device
-* Prints it_code0_ua, it_code28_ua, it_code63_ua (tn copy), itp_code63_ua (tp copy), err_max_pct (worst
-* |I/(code x 0.5 uA) - 1| over codes 1..63, tn copy; errp_max_pct the same for the tp copy), mono (1 when
-* both copies rise at every code step), and at code 63 the nodes vtn, vtp, iunit and the V_DS
+tdac_cell: 6-bit tune-current DAC, all 64 codes, read in one of the gm's tune devices on each line
+* The gm's tn and tp are 2:1 copies (four fingers) of the references MN1 and MP6 (two fingers), so
+* each carries 2 x I_T. Prints it_code0_ua, it_code32_ua, it_code63_ua (I_T as the tn copy reads it,
+* its current / 2; code 32 is I_T0), itp_code0_ua, itp_code63_ua (the same for the tp copy),
+* errn_max_pct and errp_max_pct (worst |I/(2 x code x 0.5 uA) - 1| over codes 1..63 of the tn and
+* the tp copy), err_max_pct (the worse of the two), mono (1 when both copies rise at every code
+* step), and at code 63 the nodes vtn, vtp, iunit and the V_DS
 * (vds_*_v, read from node voltages, so that the bench runs on the extracted cell too) of the devices
 * that run out first: MN2 (V_DS = z2, under its cascode), the input pair MPR/MCR and the 32x branch
 * MP5/MC5.
@@ -31,21 +34,23 @@ rb0 b0 d0 1k
 
 xdut d5 d4 d3 d2 d1 d0 iunit vtp vtn vdd vss tdac
 
-* Load: the 10 gm cells copy vtn and vtp 1:1, two tn and two tp copies a cell, 20 of each, as drawn in
-* the gm (tn 32u/24u and tp 12u/12u, two fingers each); their gate capacitance is the load. Drains at 1.1 V, about where the gm's D and G nodes sit. Bench-only devices: m is fine here.
+* Load: the 10 gm cells copy vtn and vtp 2:1, two tn and two tp copies a cell, 20 of each, as drawn
+* in the gm (tn 64u/24u and tp 24u/12u, four fingers each); their gate capacitance is the load.
+* Drains at 1.1 V, about where the gm's D and G nodes sit. Bench-only devices: m is fine here.
 vldn dln vss dc 1.1
-xldn dln vtn vss vss sg13_hv_nmos w=32u l=24u ng=2 m=20
+xldn dln vtn vss vss sg13_hv_nmos w=64u l=24u ng=4 m=20
 vldp dlp vss dc 1.1
-xldp dlp vtp vdd vdd sg13_hv_pmos w=12u l=12u ng=2 m=20
+xldp dlp vtp vdd vdd sg13_hv_pmos w=24u l=12u ng=4 m=20
 * Wire: vtn and vtp each run about 1 mm across the filter, about 0.2 fF/um: 0.2 pF each.
 xcwn vtn vss cparasitic c=200f
 xcwp vtp vss cparasitic c=200f
 
-* The measured copies, one of each gm tune device (tn, tp), drains at 1.1 V.
+* The measured copies, one of each gm tune device (tn 64u/24u, tp 24u/12u, four fingers), drains at
+* 1.1 V.
 vmn dmn vss dc 1.1
-xmn dmn vtn vss vss sg13_hv_nmos w=32u l=24u ng=2 m=1
+xmn dmn vtn vss vss sg13_hv_nmos w=64u l=24u ng=4 m=1
 vmp dmp vss dc 1.1
-xmp dmp vtp vdd vdd sg13_hv_pmos w=12u l=12u ng=2 m=1
+xmp dmp vtp vdd vdd sg13_hv_pmos w=24u l=12u ng=4 m=1
 
 .control
 op
@@ -98,16 +103,17 @@ while code < 64
   let code = code + 1
 end
 
-let lsb = 0.5e-6
-let err = 0
+* each copy against its 2:1 ratio: 2 x code x 0.5 uA
+let lsb = 2*0.5e-6
+let errn = 0
 let errp = 0
 let mono = 1
 let c = 1
 while c < 64
   let en = abs(itn[c]/(c*lsb) - 1)*100
   let ep = abs(itp[c]/(c*lsb) - 1)*100
-  if en > err
-    let err = en
+  if en > errn
+    let errn = en
   end
   if ep > errp
     let errp = ep
@@ -121,18 +127,24 @@ while c < 64
   let c = c + 1
 end
 
-let it0 = itn[0]*1e6
-let it28 = itn[28]*1e6
-let it63 = itn[63]*1e6
-let itp63 = itp[63]*1e6
-let itp0 = itp[0]*1e6
+let err = errn
+if errp > err
+  let err = errp
+end
+* I_T: a copy's current over its ratio 2
+let it0 = itn[0]*1e6/2
+let it32 = itn[32]*1e6/2
+let it63 = itn[63]*1e6/2
+let itp63 = itp[63]*1e6/2
+let itp0 = itp[0]*1e6/2
 echo "it_code0_ua = $&it0"
 echo "itp_code0_ua = $&itp0"
-echo "it_code28_ua = $&it28"
+echo "it_code32_ua = $&it32"
 echo "it_code63_ua = $&it63"
 echo "itp_code63_ua = $&itp63"
-echo "err_max_pct = $&err"
+echo "errn_max_pct = $&errn"
 echo "errp_max_pct = $&errp"
+echo "err_max_pct = $&err"
 echo "mono = $&mono"
 echo "vtn_code63_v = $s_vtn63"
 echo "vtp_code63_v = $s_vtp63"

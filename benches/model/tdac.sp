@@ -1,6 +1,6 @@
 * model tdac: the tune current I_T that the tdac sets at codes 0, 1, 2, 4, 8, 16, 32 and 63, read by
-* a copy of the gm's tn (the vtn reference device, 32u/24u, two fingers) with its drain held at 1.1 V
-* near the gm's own tn drain. The model takes I_T at any code as the sum of its bits' steps over
+* a 1:1 copy of the vtn reference (MN1, 32u/24u, two fingers; the gm's tn is its 2:1 copy, 64u/24u
+* four fingers, and carries 2 x I_T) with its drain held at 1.1 V near the gm's own tn drain. The model takes I_T at any code as the sum of its bits' steps over
 * code 0 (the DAC is binary-weighted) and checks that sum at code 63. Cells: bias, tdac.
 * Writes one line a code: "modeltdac: code C it A".
 vdd vdd 0 {vdd}
@@ -22,8 +22,8 @@ rb3 b3 d3 1k
 rb2 b2 d2 1k
 rb1 b1 d1 1k
 rb0 b0 d0 1k
-* the gm cells' tune devices on the lines, as loads: one copy of tn (the ammeter vit reads I_T) and
-* one of tp (12u/12u, two fingers, drain held at 1.8 V)
+* the lines' loads: the 1:1 copy of MN1 (the ammeter vit reads I_T) and one of the vtp reference
+* MP6 (12u/12u, two fingers, drain held at 1.8 V); DC only, so the gate area is no matter here
 xmit itd vtn vss vss sg13_hv_nmos w=32u l=24u ng=2
 vit itd 0 1.1
 xmip itp vtp vdd vdd sg13_hv_pmos w=12u l=12u ng=2
