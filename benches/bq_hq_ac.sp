@@ -40,9 +40,11 @@ xdut inp inn outp outn c1 c1 c2 c2 vtp vtn vfp vfn vbp vcp vcn vbn vcm vdd 0 bq_
 xnext outp outn op2 on2 c3 c3 c4 c4 vtp vtn vfp vfn vbp vcp vcn vbn vcm vdd 0 bq_lq
 cl1 op2 0 2p
 cl2 on2 0 2p
-.options klu method=gear reltol=1e-4
-
+.options method=gear reltol=1e-4
+* operating points as in the filter benches (benches/fixture.inc says why): the default solver, no
+* first plain Newton step, no transient fallback
 .control
+optran 0 1 1 0 1u 0
 save v(inp) v(inn) v(outp) v(outn)
 setplot const
 let vsup = @vdd[dc]

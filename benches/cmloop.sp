@@ -31,8 +31,6 @@ ii5 0 m5 dc 0 ac 0
 .ends cmbreak
 xdut inp inn outp outn d5 d4 d3 d2 d1 d0 iref vcm vdd 0 cmbreak
 .include benches/fixture.inc
-* KLU solver: the default's operating point, far faster on extracted cells (doc/failures.md).
-.options klu
 .include benches/bestcode.inc
 .control
 set appendwrite

@@ -30,3 +30,14 @@ rsn sn inn 500
 cl1 outp 0 2p
 cl2 outn 0 2p
 .options method=gear reltol=1e-4
+* Operating points on the default solver: on KLU the k = 2 filter's matrix is singular ("check
+* node ...#NOI") and both gmin steppings fail at some codes (the model's filter deck at tt, code 32;
+* bq_hq_ac at tt, code 23, schematic), and ngspice's transient fallback, 10 us long, leaves the tune
+* bus unsettled. optran: no first plain Newton step (from the starting guess the default solver
+* orders its matrix with a fill-in of 31,558 non-zeroes and an operating point took 8.8 s at
+* ss_cold; from the first gmin step, with gmin on every diagonal, 3,840 and 2.4 s, the same
+* solution), gmin and source stepping on, and no transient fallback (step 0): an operating point
+* that no stepping reaches is an error, not a transient.
+.control
+optran 0 1 1 0 1u 0
+.endc

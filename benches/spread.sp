@@ -7,8 +7,6 @@
 .include spice/snelltune.spice
 xdut inp inn outp outn d5 d4 d3 d2 d1 d0 iref vcm vdd 0 snelltune
 .include benches/fixture.inc
-* KLU solver: the default's operating point, far faster on extracted cells (doc/failures.md).
-.options klu
 .control
 setplot const
 let vsup = @vdd[dc]

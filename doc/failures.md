@@ -211,6 +211,24 @@ owner's.
   small cell deck; the default solver converges there by gmin stepping. Fix: the cell benches
   gm_cell and tdac_cell keep the default solver; KLU stays in the filter benches, where it is fast
   and converged.
+- **KLU lost the k = 2 filter's operating point** (model bench's filter deck, tt, code 32; bq_hq_ac,
+  tt, about code 23; schematic): "singular matrix: check node ...#NOI", both gmin steppings and
+  source stepping failed, and ngspice's transient fallback (10 us) took its place, with the tune
+  bus unsettled (bq_hq_ac: the fallback itself failed). The tune bench at HEAD passed its probes
+  on KLU only after 70 to 86 singular-matrix warnings a run and source stepping at ff_hot. Cause:
+  not found in full; the nodes it names are the PSP devices' inner nodes, and KLU failed again when
+  started from a converged solution (a gshunt of 1e-10 S let it converge, moving vtp by 0.5 mV, and
+  1e-11 S did not). Fix: the filter benches' operating points on the default
+  solver with no transient fallback (`optran 0 1 1 0 1u 0` in benches/fixture.inc, and in
+  bq_hq_ac): an operating point that no stepping reaches is an error. The default solver converged
+  at all 64 codes at tt, ss_cold and ff_hot (scratch sweep of the operating point, schematic), to
+  the same node voltages with and without the first plain Newton step.
+- **The default solver's operating point took 8.8 s at ss_cold** (one op, code 39, schematic; KLU
+  1.7 s). Cause: its first factorization, from the starting guess, picks off-diagonal pivots and
+  the matrix fills to 31,558 non-zeroes; that order stays for the whole run (factor time 5.6 s of
+  it). Fix: no first plain Newton step, so the first factorization has gmin on every diagonal:
+  3,840 non-zeroes, 2.4 s, the same solution. Tune bench, schematic: 53, 64 and 48 s at tt,
+  ss_cold and ff_hot (KLU at HEAD: 32, 51 and 55 s), the same figures.
 - **cmfb_cell read a recovery time of 10 us (its window) at ff_hot** (cmfb configuration, extracted
   cmfb and bias). Cause: the bench timed the CM level into 20 mV of vcm, and the loop's static CM
   error at ff_hot is 22.7 mV. Fix: the time into 20 mV of the settled level.
