@@ -28,9 +28,9 @@ GROUPS = {
     "pmos_mirror": {"gm": r"MP1|MP2"},
     "cascodes": {"gm": r"MC7|MC7B|MPC1|MPC2"},
     "tune": {"gm": r"MTP|MTN|MFP|MFN"},
-    "cm_source_trim": {"gm": r"MCS|MCC|MTR|MTC"},
+    "cm_source_trim": {"gm": r"MCS|MCC|MTR|MTC|MFS"},
     "resistors": {"gm": r"RS|RT"},
-    "mim": {"gm": r"CC", "levels": "*"},
+    "mim": {"gm": r"CC|CT", "levels": "*"},
     "cmfb": {"cmfb": "*"},
     "bias_tdac": {"bias": "*", "tdac": "*"},
 }
