@@ -76,6 +76,15 @@ Short notes, newest block last. "Run" names the bench, corner and netlist (schem
   (MK1..MK5, 0.26 to 0.33 nA into vtn) gives code 0 an operating point; no run log at the corners
   or crossings shows the fallback since (signoff run of every configuration; `make crossings`).
 
+- **The CM loops' static error grew with the k = 2 trim's current** (cmfb_cell, the gm's CM paths
+  at k = 2 as stand-ins, ntrim 3, open node): cm_err_mv +19.8 at tt, +17.4 at ss_cold, +21.6 at
+  ff_hot on the schematic cmfb and bias, +51.6, +45.0 and +57.0 on the drawn ones, against -18.7 mV
+  with the k = 1 stand-ins (tt). Cause: the trim 4u/2u carries the CM source's 9.8 uA less the
+  fixed sink's 4.2 uA, 5.6 uA (6.2 uA on the drawn bias's vbp), against 2.5 uA in 2u/2u before, so
+  ctl sits higher and the DDA further from balance (about 17 uA/V a trim, open-loop copy). Left for
+  the cell: a sink that leaves the trim k times its first current (5 uA) holds ctl's first level.
+  The replica's margin is not moved by it (84.0 to 85.7 deg).
+
 ## The offset redesign (three attempts; the row stays unmet)
 
 The offset row asks for 8 mV sigma (offset bench, tt, 30 samples). The first cut read 21.1 mV. Its
@@ -202,6 +211,24 @@ owner's.
   small cell deck; the default solver converges there by gmin stepping. Fix: the cell benches
   gm_cell and tdac_cell keep the default solver; KLU stays in the filter benches, where it is fast
   and converged.
+- **KLU lost the k = 2 filter's operating point** (model bench's filter deck, tt, code 32; bq_hq_ac,
+  tt, about code 23; schematic): "singular matrix: check node ...#NOI", both gmin steppings and
+  source stepping failed, and ngspice's transient fallback (10 us) took its place, with the tune
+  bus unsettled (bq_hq_ac: the fallback itself failed). The tune bench at HEAD passed its probes
+  on KLU only after 70 to 86 singular-matrix warnings a run and source stepping at ff_hot. Cause:
+  not found in full; the nodes it names are the PSP devices' inner nodes, and KLU failed again when
+  started from a converged solution (a gshunt of 1e-10 S let it converge, moving vtp by 0.5 mV, and
+  1e-11 S did not). Fix: the filter benches' operating points on the default
+  solver with no transient fallback (`optran 0 1 1 0 1u 0` in benches/fixture.inc, and in
+  bq_hq_ac): an operating point that no stepping reaches is an error. The default solver converged
+  at all 64 codes at tt, ss_cold and ff_hot (scratch sweep of the operating point, schematic), to
+  the same node voltages with and without the first plain Newton step.
+- **The default solver's operating point took 8.8 s at ss_cold** (one op, code 39, schematic; KLU
+  1.7 s). Cause: its first factorization, from the starting guess, picks off-diagonal pivots and
+  the matrix fills to 31,558 non-zeroes; that order stays for the whole run (factor time 5.6 s of
+  it). Fix: no first plain Newton step, so the first factorization has gmin on every diagonal:
+  3,840 non-zeroes, 2.4 s, the same solution. Tune bench, schematic: 53, 64 and 48 s at tt,
+  ss_cold and ff_hot (KLU at HEAD: 32, 51 and 55 s), the same figures.
 - **cmfb_cell read a recovery time of 10 us (its window) at ff_hot** (cmfb configuration, extracted
   cmfb and bias). Cause: the bench timed the CM level into 20 mV of vcm, and the loop's static CM
   error at ff_hot is 22.7 mV. Fix: the time into 20 mV of the settled level.
@@ -261,3 +288,29 @@ owner's.
   group 28 minutes). Cause: signoff starts the command bench after the deck benches, and at ss_cold
   it ran 15 minutes, 9 of them the sensitivity runs. Fix: the sensitivity runs (offset and cutoff
   sigma) only at tt, the corner of the specification's mismatch rows.
+- **The model's cutoff 3.1 to 3.4 % above the transistors after the gm's C_C moved to the CM
+  paths** (model bench, schematic, with the loss left out: 2.0545 against 1.9864 MHz at tt, code 30;
+  3.09 % at ss_cold, 3.21 % at ff_hot). Cause: each gm input's C_C reaches a cascode source through
+  its 1/gm, so it loads its node with a conductance that grows as ω² (2.4 uS at 2 MHz on a node with
+  two inputs, read from the impedance matrix), which lowers both biquads' Q; the model kept Im(Y_mm)
+  alone. Fix: each node's loss L = (Re Y_mm less its self-loading cells' Gm and its outputs' g_o)/ω²
+  from the same matrix, in the node equations as -s²L. With it 0.87 % at tt, 0.80 % at ss_cold,
+  0.79 % at ff_hot.
+- **The rest of the model's error was its fit of Gm(f)** (model bench, schematic): the two-zero,
+  two-pole fit lagged the cell's Gm by 0.18 to 0.22° at 2 MHz (3.7 % and 1° above 10 MHz), and the
+  cell run's Gm was read on its 1 kohm loads, with the outputs' own capacitance, which the impedance
+  matrix already holds. Fix: Gm at shorted outputs (loaded Gm less the output admittance times the
+  outputs' swing), fitted with three zeros and four poles (0.001 % and 0.001° to 50 MHz); a fit with
+  a pole in the right half-plane is refused. Cutoff error 0.42 % at tt, 0.14 % at ss_cold, 0.26 %
+  at ff_hot; noise 2.1, 1.8 and 2.0 %.
+- **The model's best code did not settle at ff_hot** (model bench, schematic: 11 then 10). Cause:
+  the nodes' loads move with the code, and with two codes each pointing at the other the bench gave
+  up after two filter runs. Fix: impedance-matrix runs until a code repeats, then of the codes in the
+  cycle the one whose cutoff on its own loads lies nearest 2.0 MHz, and the whole filter's AC and
+  .noise once, at that code.
+- **The model bench fell back to transient operating points** (model bench, schematic, at the
+  committed k = 2 cell): at tt the filter's matrix on KLU was singular at code 32 ("check node
+  ...#NOI", every stepping failed); at ss_cold the cell fixture's cmc sweep failed at its first point
+  (0.4 V), which a DC sweep solves with its own iteration limit itl2 = 50. Fix: the filter's decks on
+  the default solver; itl2 = 200 in the cell fixture.
+
