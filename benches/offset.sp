@@ -13,11 +13,8 @@ xdut inp inn outp outn d5 d4 d3 d2 d1 d0 iref vcm vdd 0 snelltune
 setplot const
 let vsup = @vdd[dc]
 let vod = 0
-* The fixed code is the typical corner's best code (tune bench, tt, every cell extracted): 27 = 011011.
-alter vb4 dc = $&vsup
-alter vb3 dc = $&vsup
-alter vb1 dc = $&vsup
-alter vb0 dc = $&vsup
+* The fixed code is the typical corner's best code (tune bench, tt, every cell extracted): 32 = 100000.
+alter vb5 dc = $&vsup
 ac lin 1 10k 10k
 set pac = $curplot
 setplot previous

@@ -10,11 +10,8 @@ xdut inp inn outp outn d5 d4 d3 d2 d1 d0 iref vcm vdd 0 snelltune
 .control
 setplot const
 let vsup = @vdd[dc]
-* The fixed code is the typical corner's best code (tune bench, tt, every cell extracted): 27 = 011011.
-alter vb4 dc = $&vsup
-alter vb3 dc = $&vsup
-alter vb1 dc = $&vsup
-alter vb0 dc = $&vsup
+* The fixed code is the typical corner's best code (tune bench, tt, every cell extracted): 32 = 100000.
+alter vb5 dc = $&vsup
 ac dec 50 10k 31.6meg
 wrdata ac_fixed.txt v(outp)-v(outn)
 .endc
