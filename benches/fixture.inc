@@ -32,12 +32,16 @@ cl2 outn 0 2p
 .options method=gear reltol=1e-4
 * Operating points on the default solver: on KLU the k = 2 filter's matrix is singular ("check
 * node ...#NOI") and both gmin steppings fail at some codes (the model's filter deck at tt, code 32;
-* bq_hq_ac at tt, code 23, schematic), and ngspice's transient fallback, 10 us long, leaves the tune
-* bus unsettled. optran: no first plain Newton step (from the starting guess the default solver
-* orders its matrix with a fill-in of 31,558 non-zeroes and an operating point took 8.8 s at
-* ss_cold; from the first gmin step, with gmin on every diagonal, 3,840 and 2.4 s, the same
-* solution), gmin and source stepping on, and no transient fallback (step 0): an operating point
-* that no stepping reaches is an error, not a transient.
+* bq_hq_ac at tt, code 23, schematic). optran: no first plain Newton step (from the starting guess
+* the default solver orders its matrix with a fill-in of 31,558 non-zeroes and an operating point
+* took 8.8 s at ss_cold; from the first gmin step, with gmin on every diagonal, 3,840 and 2.4 s, the
+* same solution), then gmin and source stepping. Where no stepping reaches it (every cell
+* extracted, ss_cold, codes 56 to 63: "singular matrix" at a gm's CM source node), a transient
+* operating point of 60 us in steps of at most 100 ns: the filter has no latch, its CM loops settle
+* within 2 us of a supply ramp and its tune bus within 28 us of one (a supply-ramp run at ff_hot),
+* and at ss_cold, code 63, windows of 30 and 60 us give the same cutoff to seven digits (3.821701
+* MHz). The log says "Transient op finished" where it was used; ngspice's own default window (10 us)
+* leaves the tune bus unsettled and is not used.
 .control
-optran 0 1 1 0 1u 0
+optran 0 1 1 100n 60u 0
 .endc

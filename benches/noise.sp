@@ -1,6 +1,6 @@
 * noise: input-referred noise integrated from 10 kHz to 2 MHz at the best code, referred to vin,
-* whose differential gain to the source is 1. The code search runs on KLU (fast on extracted cells);
-* .noise on the default solver (KLU breaks .noise): the same vn_in_mv to six digits at tt.
+* whose differential gain to the source is 1. The code search and .noise on the default solver, whose
+* operating points benches/fixture.inc starts at the first gmin step.
 .include spice/lp1.spice
 .include spice/bq_hq.spice
 .include spice/bq_lq.spice
@@ -8,10 +8,8 @@
 .include spice/snelltune.spice
 xdut inp inn outp outn d5 d4 d3 d2 d1 d0 iref vcm vdd 0 snelltune
 .include benches/fixture.inc
-.options klu
 .include benches/bestcode.inc
 .control
-option sparse
 save all
 noise v(outp,outn) vin dec 20 10k 2meg
 * the integrated noise is the last plot of the run (before it: the spectrum and, with keepopinfo
