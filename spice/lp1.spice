@@ -5,8 +5,8 @@ xcm outp outn vcm cmo vbn vdd vss cmfb
 * C: node total 14.6 pF differential (Gm 184 uS at 2.0 MHz, the cells at k = 2); the MIM is the total
 * less the gates of the gm inputs on n, the wire loads (half of each per-side part) and the load of
 * the driven cells' C_C (taken as 0.75 pF differential a gm input, with its series 1/gm). The nodes'
-* impedance matrix reads the total back as 14.81 pF (model bench, tt; gm, cmfb, bias, tdac and bq_hq extracted).
-* Two anti-parallel halves, so each node carries one bottom plate.
+* impedance matrix reads the total back as 14.81 pF (model bench, tt; gm, cmfb, bias, tdac and
+* bq_hq extracted). Two anti-parallel halves, so each node carries one bottom plate.
 xca outp outn cap_cmim w=61.6u l=61.6u
 xcb outn outp cap_cmim w=61.6u l=61.6u
 * estimated wire loads: 60 um of metal between three cells and the MIM pair, about 15 fF a side,
