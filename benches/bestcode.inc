@@ -37,29 +37,8 @@ if $?bestcode_bisect
 end
 while stage < 4
   * the code's bits onto the pins
-  let c = const.code
-  let k5 = floor(c/32)
-  let c = c - 32*k5
-  let k4 = floor(c/16)
-  let c = c - 16*k4
-  let k3 = floor(c/8)
-  let c = c - 8*k3
-  let k2 = floor(c/4)
-  let c = c - 4*k2
-  let k1 = floor(c/2)
-  let k0 = c - 2*k1
-  let x5 = k5*vsup
-  let x4 = k4*vsup
-  let x3 = k3*vsup
-  let x2 = k2*vsup
-  let x1 = k1*vsup
-  let x0 = k0*vsup
-  alter vb5 dc = $&x5
-  alter vb4 dc = $&x4
-  alter vb3 dc = $&x3
-  alter vb2 dc = $&x2
-  alter vb1 dc = $&x1
-  alter vb0 dc = $&x0
+  let pins_code = const.code
+.include benches/codepins.inc
   if const.stage < 3
     ac dec 50 10k 31.6meg
     set pac = $curplot

@@ -24,29 +24,8 @@ iz5n outn 0 dc 0 ac 0
 .control
 setplot const
 let vsup = @vdd[dc]
-let r = code
-let k5 = floor(r/32)
-let r = r - 32*k5
-let k4 = floor(r/16)
-let r = r - 16*k4
-let k3 = floor(r/8)
-let r = r - 8*k3
-let k2 = floor(r/4)
-let r = r - 4*k2
-let k1 = floor(r/2)
-let k0 = r - 2*k1
-let x5 = k5*vsup
-let x4 = k4*vsup
-let x3 = k3*vsup
-let x2 = k2*vsup
-let x1 = k1*vsup
-let x0 = k0*vsup
-alter vb5 dc = $&x5
-alter vb4 dc = $&x4
-alter vb3 dc = $&x3
-alter vb2 dc = $&x2
-alter vb1 dc = $&x1
-alter vb0 dc = $&x0
+let pins_code = code
+.include benches/codepins.inc
 save v(outp) v(outn) v(a1p) v(a1n) v(h1p) v(h1n) v(a2p) v(a2n) v(l1p) v(l1n)
 * ---- the filter's response
 if full = 1

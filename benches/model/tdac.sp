@@ -34,29 +34,8 @@ setplot const
 let vsup = @vdd[dc]
 * bit k of each code on pin dk
 foreach c 0 1 2 4 8 16 32 63
-  let r = $c
-  let k5 = floor(r/32)
-  let r = r - 32*k5
-  let k4 = floor(r/16)
-  let r = r - 16*k4
-  let k3 = floor(r/8)
-  let r = r - 8*k3
-  let k2 = floor(r/4)
-  let r = r - 4*k2
-  let k1 = floor(r/2)
-  let k0 = r - 2*k1
-  let x5 = k5*vsup
-  let x4 = k4*vsup
-  let x3 = k3*vsup
-  let x2 = k2*vsup
-  let x1 = k1*vsup
-  let x0 = k0*vsup
-  alter vb5 dc = $&x5
-  alter vb4 dc = $&x4
-  alter vb3 dc = $&x3
-  alter vb2 dc = $&x2
-  alter vb1 dc = $&x1
-  alter vb0 dc = $&x0
+  let pins_code = $c
+.include benches/codepins.inc
   op
   let itc = -i(vit)
   echo "modeltdac: code $c it $&itc"
