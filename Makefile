@@ -39,6 +39,12 @@ test: deps netlists layout
 	signoff run signoff/gm.toml
 	signoff run signoff/bq_hq.toml
 
+# The CM loops at codes 0 and 63 as well as the best code, outside CI (the row cmfb_pm is at the
+# best code; the edges triple the cmloop bench): one signoff run at the three corners.
+.PHONY: cmloop-edges
+cmloop-edges: deps netlists layout
+	signoff sim benches/crossings.toml cmloop_edges --corner tt,ss_cold,ff_hot --out build/cmloop_edges
+
 # The crossings, outside CI: each block's shortest bench and the tune bench (the whole filter) at
 # the four crossings of the specification's ranges (benches/crossings.toml), one signoff run a
 # bench and crossing, as many side by side as the machine has cores (CROSS_JOBS; one ngspice

@@ -6,7 +6,9 @@ bq_hq_ac: the high-Q biquad alone - f0 and Q at its best code
 * its outputs. The CM loops of bq_hq are closed too (cmo1 to cmi1, cmo2 to cmi2).
 * H = v(outp,outn)/v(inp,inn). f0 is where the phase of H is 90 degrees behind its value at 1 kHz,
 * Q = |H(f0)|/|H(1 kHz)| (both exact for a second-order low-pass). The best code is the one whose
-* f0 lies nearest 2.0 MHz: codes 0 and 63, then bisection (f0 rises with the code). Each probe
+* f0 lies nearest 2.0 MHz: codes 0 and 63, then the code where the secant through the last two
+* probes puts 2.0 MHz, kept strictly inside the bracket (six at most, then bisection; f0 rises
+* with the code; each probe costs an operating point of two sections). Each probe
 * prints a "probe:" line; the figures are code_best, f0_mhz and q at the best code, and f0 at
 * codes 0 and 63. The section is read by its ports only, so the bench runs on the extracted netlist.
 .include spice/bq_lq.spice
@@ -65,6 +67,11 @@ let f0_code63 = 0
 let best = 0
 let f0_best = 0
 let q_best = 0
+let cprev = 0
+let fprev = 0
+let code_now = 0
+let sl = 0
+let nsec = 6
 while done = 0
   * the code's bits onto the pins
   let c = code
@@ -102,6 +109,7 @@ while done = 0
   let const.qnow = qx
   destroy $curplot
   setplot const
+  let code_now = code
   echo "probe: code $&code f0 $&fnow q $&qnow"
   if n = 0
     let f0_code0 = fnow
@@ -135,11 +143,27 @@ while done = 0
     if done = 0
       if hi - lo > 1
         let code = floor((lo + hi)/2)
+        if nsec > 0
+          * the secant through the last two probes, kept strictly inside the bracket
+          let sl = (fnow - fprev)/(code_now - cprev)
+          if sl > 0
+            let code = floor(code_now + (target - fnow)/sl + 0.5)
+          end
+          let nsec = nsec - 1
+          if code < lo + 1
+            let code = lo + 1
+          end
+          if code > hi - 1
+            let code = hi - 1
+          end
+        end
       else
         let done = 1
       end
     end
   end
+  let cprev = code_now
+  let fprev = fnow
   let n = n + 1
 end
 * the nearer of the two codes around the target (or the end of the range that it lies beyond)

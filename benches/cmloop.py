@@ -12,12 +12,15 @@ LOOPS = {1: "lp1_n", 2: "hq_n1", 3: "hq_n2", 4: "lq_n1", 5: "lq_n2"}
 PASSES = {0: "best", 1: "code0", 2: "code63"}
 run = os.environ.get("SIGNOFF_DIR", ".")
 order = re.findall(r"^loop: pass (\S+) loop (\S+)", open(os.path.join(run, "run.log")).read(), re.M)
-if len(order) != 15:
-    raise m.MeasureError(f"{len(order)} loop records in run.log, 15 expected")
+# five loops at the best code (benches/cmloop.sp), or at the best code and codes 0 and 63
+# (benches/cmloop_edges.sp)
+if len(order) not in (5, 15):
+    raise m.MeasureError(f"{len(order)} loop records in run.log, 5 or 15 expected")
 d = m.read_columns(os.path.join(run, "cmloop.txt"), 3)
-n = len(d) // 15
-if n * 15 != len(d) or n < 20:
-    raise m.MeasureError(f"cmloop.txt holds {len(d)} rows: not 15 equal records")
+nrec = len(order)
+n = len(d) // nrec
+if n * nrec != len(d) or n < 20:
+    raise m.MeasureError(f"cmloop.txt holds {len(d)} rows: not {nrec} equal records")
 pm = {p: {} for p in PASSES}
 for k, (p, loop) in enumerate(order):
     blk = d[k * n:(k + 1) * n]
@@ -27,6 +30,7 @@ for k, (p, loop) in enumerate(order):
 for loop in LOOPS.values():
     m.emit("pm_deg", pm[0][loop])
 for p in (1, 2):
-    name, worst = m.worst_margin(pm[p])
-    print(f"worst at {PASSES[p]}: {name}")
-    m.emit("pm_edge_deg", worst)
+    if nrec == 15:
+        name, worst = m.worst_margin(pm[p])
+        print(f"worst at {PASSES[p]}: {name}")
+        m.emit("pm_edge_deg", worst)

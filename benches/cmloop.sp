@@ -4,9 +4,12 @@
 * combined as T = (Tv Ti - 1)/(Tv + Ti + 2), so the loading of both sides is kept.
 * The loops are opened only here, in the bench's wrapper of lpf5; every other bench uses snelltune.
 * Loops: 1 lp1 n, 2 bq_hq n1, 3 bq_hq n2, 4 bq_lq n1, 5 bq_lq n2 (the output with its load).
-* At the best code (benches/bestcode.inc), then at codes 0 and 63; each T is appended to
-* cmloop.txt and the post script benches/cmloop.py prints pm_deg for every loop at the best code
-* and pm_edge_deg at codes 0 and 63.
+* At the best code (benches/bestcode.inc); each T is appended to cmloop.txt and the post script
+* benches/cmloop.py prints pm_deg for every loop. Where the variable cmloop_edges is set (the deck
+* benches/cmloop_edges.sp, outside CI: make cmloop-edges) the loops again at codes 0 and 63, and
+* pm_edge_deg, the worst loop at each. Each loop takes two AC runs and each AC run an operating
+* point of the whole filter (about 20 s at tt, 80 s at ss_cold, codes 56 to 63): the edges would
+* triple the bench, and the row cmfb_pm is stated at the best code.
 .include spice/lp1.spice
 .include spice/bq_hq.spice
 .include spice/bq_lq.spice
@@ -41,7 +44,11 @@ save v(xdut.o5) v(xdut.m5) i(v.xdut.vi5) i(v.xdut.vm5)
 alter vin acmag = 0
 setplot const
 let pass = 0
-while pass < 3
+let npass = 1
+if $?cmloop_edges
+  let npass = 3
+end
+while pass < npass
   if pass = 1
     alter vb5 dc = 0
     alter vb4 dc = 0

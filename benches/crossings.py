@@ -20,7 +20,7 @@ from pathlib import Path
 MAIN = {
     "tune": ["code_best", "fc_best_mhz", "fc_code0_mhz", "fc_code63_mhz", "att_6mhz_db",
              "peaking_db", "cm_ok_code0", "cm_ok_code63"],
-    "gm_cell": ["code_best", "codes_ok", "gm_code0_us", "gm_code63_us", "gm_us", "phase_2m_deg",
+    "gm_cell": ["code_best", "gm_code0_us", "gm_code63_us", "gm_us", "phase_2m_deg",
                 "gm_rout", "hd3_dbc"],
     "cmfb_cell": ["pm_deg", "f_unity_mhz", "dc_gain_db", "cm_err_mv"],
     "tdac_cell": ["mono", "err_max_pct", "errp_max_pct", "it_code0_ua", "it_code63_ua"],

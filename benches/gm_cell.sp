@@ -75,14 +75,32 @@ let phase_2m_deg = 0
 let rod = 0
 let glo = 0
 let ghi = 0
-let gcode = vector(64)*0
+let g = 0
+let sl = 0
+let va = 0
+let vb = 0
+let cmc_c = 0
 
-* ---------- codes 0..63: Gm(10 kHz) at each code; each must simulate, Gm must rise ----------
-let codes_ok = 0
+* ---------- best code: Gm(10 kHz) against 184 uS, the cell at k = 2 (Gm rises with the code) ----------
+* Codes 0 and 63 (gm_code0_us, gm_code63_us), then where the secant through the last two probes
+* puts the target, rounded and kept strictly inside the bracket (lo: Gm below the target, hi: at or
+* above it) until lo and hi are neighbours; after six secant probes, bisection. Each probe is one
+* operating point and one AC point. That Gm rises at every code is the tdac's row tdac_monotonic
+* (I_T in the cell's tune devices, all 64 codes) with Gm rising with I_T (the model bench's Gm(I_T)
+* sweep); a sweep of all 64 codes here took most of this bench.
+let lo = 0
+let hi = 63
+let glo = 0
+let ghi = 0
+let cprev = 0
 let gprev = 0
+let ccur = 0
+let gcur = 0
+let nsec = 6
 let c = 0
-while c < 64
-  * bit k of the code onto pin dk
+let np = 0
+let done = 0
+while done = 0
   let x5 = vsup*(floor(c/32) - 2*floor(c/64))
   let x4 = vsup*(floor(c/16) - 2*floor(c/32))
   let x3 = vsup*(floor(c/8) - 2*floor(c/16))
@@ -97,43 +115,75 @@ while c < 64
   alter vb0 dc = $&x0
   ac lin 1 10k 10k
   let g = real((i(vsn) - i(vsp))/2/(v(inp) - v(inn)))
-  set s_c = "$&c"
-  let const.gcode[$s_c] = g
-  if g > gprev
-    let codes_ok = codes_ok + 1
-  end
-  if c = 0
-    let gm_code0_us = g*1e6
-  end
-  if c = 63
-    let gm_code63_us = g*1e6
-  end
-  let gprev = g
   destroy
-  let c = c + 1
+  echo "probe: code $&c gm $&g"
+  let cprev = ccur
+  let gprev = gcur
+  let ccur = c
+  let gcur = g
+  let np = np + 1
+  if np = 1
+    let gm_code0_us = g*1e6
+    let glo = g
+    let c = 63
+  else
+    if np = 2
+      let gm_code63_us = g*1e6
+      let ghi = g
+    else
+      if g < $gmtarget
+        let lo = c
+        let glo = g
+      else
+        let hi = c
+        let ghi = g
+      end
+    end
+    if glo >= $gmtarget
+      let hi = 0
+      let done = 1
+    end
+    if ghi < $gmtarget
+      let lo = 63
+      let done = 1
+    end
+    if hi - lo <= 1
+      let done = 1
+    end
+    if done = 0
+      if nsec > 0
+        let c = floor((lo + hi)/2)
+        let sl = (gcur - gprev)/(ccur - cprev)
+        if sl > 0
+          let c = floor(ccur + ($gmtarget - gcur)/sl + 0.5)
+        end
+        let nsec = nsec - 1
+      else
+        let c = floor((lo + hi)/2)
+      end
+      if c < lo + 1
+        let c = lo + 1
+      end
+      if c > hi - 1
+        let c = hi - 1
+      end
+    end
+  end
 end
-echo "codes_ok = $&codes_ok"
 echo "gm_code0_us = $&gm_code0_us"
 echo "gm_code63_us = $&gm_code63_us"
-
-* ---------- best code: bisection on Gm(10 kHz) against 184 uS, the cell at k = 2 (Gm rises with code) ----------
-* on the Gm of each code from the sweep above (each code's own operating point and AC point)
-let lo = 0
-let hi = 63
-while hi - lo > 1
-  let mid = floor((lo + hi)/2)
-  if gcode[mid] < $gmtarget
-    let lo = mid
-  else
-    let hi = mid
-  end
-end
-* pick the nearer of lo and hi
-let glo = gcode[lo]
-let ghi = gcode[hi]
+* the nearer of lo and hi
 let code_best = hi
-if abs(glo - $gmtarget) < abs(ghi - $gmtarget)
-  let code_best = lo
+if hi = 0
+  let code_best = 0
+else
+  if lo = 63
+    let code_best = 63
+  else
+    if abs(glo - $gmtarget) < abs(ghi - $gmtarget)
+      let code_best = lo
+    end
+  end
 end
 echo "code_best = $&code_best"
 
@@ -159,7 +209,15 @@ while k < 3
   alter vb2 dc = $&x2
   alter vb1 dc = $&x1
   alter vb0 dc = $&x0
-  dc vcmc 0.4 1.4 0.002
+  * 20 mV steps over 0.4 to 1.4 V, then 2 mV steps over the 20 mV step that holds the crossing
+  * (points of the same 2 mV grid as one fine sweep of the whole span, at a ninth of its points)
+  dc vcmc 0.4 1.4 0.02
+  let icm = i(vsp) + i(vsn)
+  meas dc cmc_c when icm=0
+  let va = 0.4 + 0.02*floor((cmc_c - 0.4)/0.02)
+  let vb = va + 0.02
+  destroy
+  dc vcmc $&va $&vb 0.002
   let icm = i(vsp) + i(vsn)
   meas dc cmc_bal when icm=0
   if k = 0

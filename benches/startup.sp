@@ -1,6 +1,7 @@
 * startup: supply ramp 0 to vdd over 2 us (from 1 us to 3 us) at the best code; t_settle_us is
 * the time from the ramp's end until every integrator node's CM stays within 50 mV of vcm
-* (post script benches/startup.py, the latest node).
+* (post script benches/startup.py, the latest node). The record runs 22 us past the ramp's end,
+* beyond the row's 20 us, so that a node still outside the band at 20 us fails the row.
 .include spice/lp1.spice
 .include spice/bq_hq.spice
 .include spice/bq_lq.spice
@@ -11,7 +12,7 @@ xdut inp inn outp outn d5 d4 d3 d2 d1 d0 iref vcm vdd 0 snelltune
 .include benches/bestcode.inc
 .control
 alter @vdd[pwl] = [ 0 0 1u 0 3u $&const.vsup 100u $&const.vsup ]
-tran 10n 40u 0 20n
+tran 10n 25u 0 20n
 wrdata startup_tran.txt v(vcm) v(xdut.xf.a1p) v(xdut.xf.a1n) v(xdut.xf.xs2.n1p) v(xdut.xf.xs2.n1n) v(xdut.xf.a2p) v(xdut.xf.a2n) v(xdut.xf.xs3.n1p) v(xdut.xf.xs3.n1n) v(outp) v(outn)
 .endc
 .end

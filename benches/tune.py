@@ -11,7 +11,7 @@ log = open(os.path.join(run, "run.log")).read()
 probes = re.findall(r"^probe: code (\S+) fc (\S+) cm_err_mv (\S+) stage (\S+)", log, re.M)
 best = re.findall(r"^probe: best (\S+)", log, re.M)
 if not probes or len(best) != 1:
-    raise m.MeasureError("run.log holds no bisection record")
+    raise m.MeasureError("run.log holds no search record")
 cm_ok = {}
 for code, _fc, cm, stage in probes:
     code, cm, stage = int(float(code)), float(cm), int(float(stage))

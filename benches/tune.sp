@@ -1,7 +1,8 @@
-* tune: best code by bisection on the AC -3 dB point, the tuning range, stopband and passband shape
+* tune: best code by the search on the AC -3 dB point, the tuning range, stopband and passband shape
 * The fixture and the search are benches/bestcode.inc. At every code that the search probes, each
 * integrator node's CM is checked against vcm (100 mV); the post script benches/tune.py fails the
-* bench where a bisection probe misses it, prints cm_ok_edge for codes 0 and 63, and the figures.
+* bench where a probe inside the range misses it, prints cm_ok_code0 and cm_ok_code63 for codes 0
+* and 63, and the figures.
 .include spice/lp1.spice
 .include spice/bq_hq.spice
 .include spice/bq_lq.spice
@@ -9,9 +10,9 @@
 .include spice/snelltune.spice
 xdut inp inn outp outn d5 d4 d3 d2 d1 d0 iref vcm vdd 0 snelltune
 .include benches/fixture.inc
-* the search bisects, so that the CM check covers the codes of the bisection path
+* the search probes codes 0 and 63 first: the range's ends and their CM checks
 .control
-set bestcode_bisect
+set bestcode_ends
 .endc
 .include benches/bestcode.inc
 .end

@@ -156,15 +156,18 @@ def probe_levels(netlist: str) -> List[str]:
     return out
 
 
-def gm_devices(netlist: str) -> List[Tuple[str, str, float, float, float]]:
+def gm_devices(netlist: str) -> Tuple[List[Tuple[str, str, float, float, float]], List[List[int]]]:
     """The gm cell's devices with a mismatch of their own: (instance, kind, w, l, m) for each MOS
     (kind nmos or pmos) whose terminals are not all on the rails, and each rhigh (kind rhigh) that
-    carries a signal."""
+    carries a signal; and the devices in parallel groups (indices into that list): the fingers of
+    one transistor, drawn as devices of their own, share their nets (drain and source either way
+    round), kind and size, so that each takes the same share of a step given to all of them."""
     block = subckt_blocks(netlist).get("gm")
     if block is None:
         raise BenchError("the run's netlist holds no gm cell")
     rails = {"vdd", "vss"}
     devs = []
+    keys = []
     for line in block.split("\n")[1:]:
         words = line.split()
         if not words or not words[0].lower().startswith("x"):
@@ -183,9 +186,16 @@ def gm_devices(netlist: str) -> List[Tuple[str, str, float, float, float]]:
         if kind is None or w <= 0 or l <= 0:
             raise BenchError(f"gm: device line not understood: {line[:80]}")
         devs.append((words[0].lower(), kind, w, l, m))
+        nets = [n.lower() for n in nodes]
+        ends = tuple(sorted((nets[0], nets[2] if kind != "rhigh" else nets[1])))
+        rest = tuple(nets[1:2] + nets[3:]) if kind != "rhigh" else tuple(nets[2:])
+        keys.append((kind, ends, rest, w, l, m))
     if not any(d[1] == "rhigh" for d in devs) or sum(d[1] != "rhigh" for d in devs) < 10:
         raise BenchError("gm: fewer devices than the cell has")
-    return devs
+    groups: Dict[tuple, List[int]] = {}
+    for i, key in enumerate(keys):
+        groups.setdefault(key, []).append(i)
+    return devs, list(groups.values())
 
 
 def _si(text: str) -> float:
@@ -234,10 +244,12 @@ def device_sigmas(dev: Tuple[str, str, float, float, float], kit: Dict[str, floa
     return {"len": float(rel)}
 
 
-def sensitivity_block(devs) -> List[str]:
+def sensitivity_block(devs, groups) -> List[str]:
     """Control lines: a two-point DC sweep of vd (+-0.5 mV) for the nominal cell, then for each
-    device with one parameter stepped; each prints the input-referred offset step and the relative
-    Gm step against the nominal."""
+    parallel group of devices with one parameter stepped in all of them; each prints the group's
+    input-referred offset step and relative Gm step against the nominal, under its first device's
+    name. One run a group, not a device: the extracted cell has 5 times as many devices as the
+    schematic (one a finger), and these runs took most of the model bench at tt."""
     lines = [".control",
              "setplot const",
              "let gb = 0",
@@ -251,8 +263,8 @@ def sensitivity_block(devs) -> List[str]:
              'echo "sens: nominal gm $&gbe 0"',
              "destroy $curplot"]
 
-    def step(inst, path, par, value, restore, kind):
-        return [f"alter {path}[{par}] = {value}",
+    def step(inst, paths, par, value, restore, kind):
+        return [f"alter {path}[{par}] = {value}" for path in paths] + [
                 "dc vd -0.5m 0.5m 1m",
                 "let idd = (i(vsn) - i(vsp))/2",
                 "let vdg = v(inp) - v(inn)",
@@ -260,18 +272,19 @@ def sensitivity_block(devs) -> List[str]:
                 "let dvos = -((idd[1] + idd[0])/2 - const.ib)/const.gb",
                 "let dg = gs/const.gb - 1",
                 f'echo "sens: {inst} {kind} $&dvos $&dg"',
-                "destroy $curplot",
-                f"alter {path}[{par}] = {restore}"]
+                "destroy $curplot"] + [f"alter {path}[{par}] = {restore}" for path in paths]
 
-    for inst, kind, w, l, m in devs:
+    for group in groups:
+        inst, kind = devs[group[0]][:2]
+        insts = [devs[i][0] for i in group]
         if kind in ("nmos", "pmos"):
-            path = f"@n.xdut.{inst}.nsg13_hv_{kind}"
-            lines += step(inst, path, "delvto", DV_STEP, 0, "vt")
-            lines += step(inst, path, "factuo", 1 + BETA_STEP, 1, "beta")
+            paths = [f"@n.xdut.{i}.nsg13_hv_{kind}" for i in insts]
+            lines += step(inst, paths, "delvto", DV_STEP, 0, "vt")
+            lines += step(inst, paths, "factuo", 1 + BETA_STEP, 1, "beta")
         else:
-            path = f"@n.xdut.{inst}.nr1"
-            lines += [f"let l0 = {path}[l]", f"let l1 = l0*{1 + LEN_STEP}"]
-            lines += step(inst, path, "l", "$&l1", "$&l0", "len")
+            paths = [f"@n.xdut.{i}.nr1" for i in insts]
+            lines += [f"let l0 = {paths[0]}[l]", f"let l1 = l0*{1 + LEN_STEP}"]
+            lines += step(inst, paths, "l", "$&l1", "$&l0", "len")
     lines.append(".endc")
     return lines
 
@@ -288,17 +301,20 @@ def read_sens(text: str) -> Dict[Tuple[str, str], Tuple[float, float]]:
     return out
 
 
-def cell_sigmas(devs, sens, kit) -> Tuple[float, float]:
-    """One cell's offset sigma (V) and relative Gm sigma from the sensitivity runs."""
+def cell_sigmas(devs, groups, sens, kit) -> Tuple[float, float]:
+    """One cell's offset sigma (V) and relative Gm sigma from the sensitivity runs: each device of
+    a parallel group takes 1/n of its group's step (n devices, each its own mismatch draw)."""
     steps = {"vt": DV_STEP, "beta": BETA_STEP, "len": LEN_STEP}
     off, gmr = [], []
-    for dev in devs:
-        for kind, sigma in device_sigmas(dev, kit).items():
-            if (dev[0], kind) not in sens:
-                raise BenchError(f"no sensitivity run of {dev[0]} {kind}")
-            dvos, dg = sens[(dev[0], kind)]
-            off.append((dvos / steps[kind], sigma))
-            gmr.append((dg / steps[kind], sigma))
+    for group in groups:
+        head = devs[group[0]][0]
+        for i in group:
+            for kind, sigma in device_sigmas(devs[i], kit).items():
+                if (head, kind) not in sens:
+                    raise BenchError(f"no sensitivity run of {head} {kind}")
+                dvos, dg = sens[(head, kind)]
+                off.append((dvos / len(group) / steps[kind], sigma))
+                gmr.append((dg / len(group) / steps[kind], sigma))
     return mdl.sigma_from_sensitivities(off), mdl.sigma_from_sensitivities(gmr)
 
 
@@ -368,9 +384,21 @@ def main() -> int:
                                      f".include {ROOT}/benches/fixture.inc"]
 
     def filter_run(code: int, full: bool) -> str:
+        """The whole filter at a code: the matrix of node impedances (full=False), or its AC and
+        noise alone (full=True)."""
         return run_deck(f"filter_{code}" + ("" if full else "_z"),
                         filt_lines + [f".csparam code={code} full={1 if full else 0}",
                                       f".include {DECKS}/filter.sp"], run)
+
+    # the impedance matrix at each code, run once a code (each of its five AC runs costs an
+    # operating point of the whole filter)
+    z_by_code: Dict[int, Tuple[np.ndarray, np.ndarray]] = {}
+
+    def z_at(code: int) -> Tuple[np.ndarray, np.ndarray]:
+        if code not in z_by_code:
+            filter_run(code, full=False)
+            z_by_code[code] = read_z(run)
+        return z_by_code[code]
 
     def loads_at(fz: np.ndarray, z: np.ndarray, shape, gm0, g_o) -> Tuple[Dict[str, float], Dict[str, float]]:
         """The nodes' capacitances and losses at the matrix's frequency nearest the target."""
@@ -382,8 +410,7 @@ def main() -> int:
 
     # 3. first look at the nodes' capacitances and losses (code 32), and a first best code with
     # flat Gm and no output conductance
-    filter_run(32, full=False)
-    fz, z = read_z(run)
+    fz, z = z_at(32)
     caps0, loss0 = loads_at(fz, z, flat, gm_code[32], 0.0)
 
     def fc_by_code(caps, loss, shape, g_o) -> np.ndarray:
@@ -395,11 +422,11 @@ def main() -> int:
     # the sensitivity runs only at the typical corner, where the specification holds its mismatch
     # rows (at ss_cold they alone take 9 minutes)
     mismatch = os.environ.get("SIGNOFF_PROCESS") == "tt"
-    devs = gm_devices(netlist)
+    devs, groups = gm_devices(netlist)
     kit = kit_mismatch()
     log = run_deck("cell", header("cell") + [f".param it={it_code[code1]:.6e} vcmc=0.85",
                                              f".include {DECKS}/cell.inc", f".include {DECKS}/cell.sp"]
-                   + (sensitivity_block(devs) if mismatch else []) + [".end"], run)
+                   + (sensitivity_block(devs, groups) if mismatch else []) + [".end"], run)
     vals = log_values(log, "modelcell")
     for key in ("cmc", "rout", "id0"):
         if key not in vals:
@@ -417,7 +444,7 @@ def main() -> int:
         sens = read_sens(log)
         if ("nominal", "gm") not in sens:
             raise BenchError("cell: no nominal sensitivity run")
-        sig_os_cell, sig_gm_cell = cell_sigmas(devs, sens, kit)
+        sig_os_cell, sig_gm_cell = cell_sigmas(devs, groups, sens, kit)
     g_o = 1.0 / vals["rout"]
     gm_scale = shape.g0 / gm_code[code1]      # the cell run's Gm against the sweep's at that I_T
 
@@ -428,8 +455,7 @@ def main() -> int:
     seen: List[int] = []
     code = mdl.best_code(fc_by_code(caps0, loss0, shape, g_o), TARGET_HZ)
     while True:
-        filter_run(code, full=False)
-        fz, z = read_z(run)
+        fz, z = z_at(code)
         loads[code] = loads_at(fz, z, shape, gm_code[code], g_o)
         seen.append(code)
         new = mdl.best_code(fc_by_code(*loads[code], shape, g_o), TARGET_HZ)
@@ -444,8 +470,7 @@ def main() -> int:
             raise BenchError(f"the model's best code does not settle: {' then '.join(map(str, seen + [new]))}")
         code = new
     log = filter_run(code, full=True)
-    fz, z = read_z(run)
-    caps, loss = loads_at(fz, z, shape, gm_code[code], g_o)
+    caps, loss = loads[code]
     fcs = fc_by_code(caps, loss, shape, g_o)
 
     flt = mdl.Filter(caps, shape, gm_code[code], g_o, loss)

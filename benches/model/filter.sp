@@ -2,7 +2,8 @@
 * benches (benches/fixture.inc: 1 kohm source, 2 pF a side at the outputs), as the snelltune IP
 * with its five integrator node pairs brought out to pins (snelltune_probe, which the model's
 * command writes from the SPICE levels and the run's netlist: the same circuit with ten more pins).
-* The top file sets .csparam code and full (0: the impedance matrix alone). Writes, in the run folder:
+* The top file sets .csparam code and full (0: the impedance matrix alone; 1: the response and the
+* noise alone, the matrix at that code having been run before). Writes, in the run folder:
 *   zK.txt, K = 1..5: the five integrator nodes' differential voltages for a differential AC current
 *     of 1 A into node pair K (izKp into its p side, izKn out of its n side; zero DC), 20 kHz to
 *     20 MHz: column K of the nodes' impedance matrix (nodes a1, h1, a2, l1, out in that order)
@@ -34,6 +35,7 @@ if full = 1
   destroy $curplot
 end
 * ---- the nodes' impedance matrix, one column a run
+if full = 0
 alter @vin[acmag] = 0
 alter @iz1p[acmag] = 1
 alter @iz1n[acmag] = 1
@@ -71,6 +73,7 @@ destroy $curplot
 alter @iz5p[acmag] = 0
 alter @iz5n[acmag] = 0
 alter @vin[acmag] = 1
+end
 * ---- noise
 if full = 1
   option sparse
