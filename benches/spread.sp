@@ -7,6 +7,11 @@
 .include spice/snelltune.spice
 xdut inp inn outp outn d5 d4 d3 d2 d1 d0 iref vcm vdd 0 snelltune
 .include benches/fixture.inc
+* KLU in place of the fixture's default solver, with its gmin stepping: at this one code and
+* corner it reaches the same operating point (offset bench, tt, code 32, samples 1 to 3: vos_mv
+* the same to five digits) in about three quarters of the time, and this bench runs 30 times.
+* (Elsewhere KLU's stepping fails at some codes, benches/fixture.inc.)
+.options klu
 .control
 setplot const
 let vsup = @vdd[dc]

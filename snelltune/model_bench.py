@@ -83,6 +83,31 @@ def run_deck(name: str, lines: List[str], run_dir: str) -> str:
     return text
 
 
+def nodeset_run(name: str, lines: List[str], run_dir: str) -> str:
+    """Run a deck whose control lines end in an operating point, write that point's node voltages
+    (ngspice's wrnodev) as .nodeset lines to run_dir/name.inc and return the path, for the decks
+    that follow at the same operating point. From a nodeset at every node the first plain Newton
+    step converges (a dozen iterations), where each of those decks' analyses would otherwise find
+    its operating point by gmin stepping from zero (about 950 iterations on the extracted filter,
+    20 s at tt). ngspice lets the nodesets go once they hold and converges on the circuit alone, so
+    the point is the circuit's own; where the plain step fails it steps gmin as before. Device
+    internal nodes (names with #) are left out."""
+    raw = os.path.join(run_dir, name + ".txt")
+    run_deck(name, lines + [f"wrnodev {raw}", ".endc", ".end"], run_dir)
+    out = []
+    for line in open(raw):
+        m = re.match(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line)
+        if m and "#" not in m.group(1):
+            out.append(f".nodeset v({m.group(1)})={m.group(2)}")
+    if len(out) < 20:
+        raise BenchError(f"{name}: {len(out)} node voltages in {raw}")
+    path = os.path.join(run_dir, name + ".inc")
+    with open(path, "w") as f:
+        f.write(f"* written by snelltune/model_bench.py from {name}.sp: its operating point as nodesets\n")
+        f.write("\n".join(out) + "\n")
+    return path
+
+
 def header(title: str) -> List[str]:
     return [f"model {title}", f".include {os.environ['SIGNOFF_HEADER']}",
             f".include {os.environ['SIGNOFF_NETLIST']}"]
@@ -383,11 +408,25 @@ def main() -> int:
                                      "a2p a2n l1p l1n snelltune_probe",
                                      f".include {ROOT}/benches/fixture.inc"]
 
+    # the filter's operating point at each code, as nodesets for its runs at that code
+    ns_by_code: Dict[int, str] = {}
+
     def filter_run(code: int, full: bool) -> str:
         """The whole filter at a code: the matrix of node impedances (full=False), or its AC and
-        noise alone (full=True)."""
+        noise alone (full=True); both from the operating point at that code as nodesets."""
+        if code not in ns_by_code:
+            ns_by_code[code] = nodeset_run(
+                f"filter_{code}_op", filt_lines + [".control", "setplot const", "let vsup = @vdd[dc]",
+                                                   f"let pins_code = {code}",
+                                                   ".include benches/codepins.inc", "op"], run)
         return run_deck(f"filter_{code}" + ("" if full else "_z"),
-                        filt_lines + [f".csparam code={code} full={1 if full else 0}",
+                        filt_lines + [f".include {ns_by_code[code]}",
+                                      # the first plain Newton step, from the nodesets (the
+                                      # fixture skips it: from its own starting guess it
+                                      # orders the matrix badly); stepping and the transient
+                                      # fallback as the fixture has them
+                                      ".control", "optran 1 1 1 100n 60u 0", ".endc",
+                                      f".csparam code={code} full={1 if full else 0}",
                                       f".include {DECKS}/filter.sp"], run)
 
     # the impedance matrix at each code, run once a code (each of its five AC runs costs an
@@ -424,8 +463,12 @@ def main() -> int:
     mismatch = os.environ.get("SIGNOFF_PROCESS") == "tt"
     devs, groups = gm_devices(netlist)
     kit = kit_mismatch()
-    log = run_deck("cell", header("cell") + [f".param it={it_code[code1]:.6e} vcmc=0.85",
-                                             f".include {DECKS}/cell.inc", f".include {DECKS}/cell.sp"]
+    cell_lines = header("cell") + [f".param it={it_code[code1]:.6e} vcmc=0.85", f".include {DECKS}/cell.inc"]
+    cell_ns = nodeset_run("cell_op", cell_lines + [".control", "dc vcmc 0.4 1.4 0.002",
+                                                   "let icm = i(vsp) + i(vsn)",
+                                                   "meas dc cmc_bal when icm=0",
+                                                   "alter vcmc dc = cmc_bal", "destroy $curplot", "op"], run)
+    log = run_deck("cell", cell_lines + [f".include {cell_ns}", f".include {DECKS}/cell.sp"]
                    + (sensitivity_block(devs, groups) if mismatch else []) + [".end"], run)
     vals = log_values(log, "modelcell")
     for key in ("cmc", "rout", "id0"):
