@@ -209,13 +209,15 @@ while k < 3
   alter vb2 dc = $&x2
   alter vb1 dc = $&x1
   alter vb0 dc = $&x0
-  * 20 mV steps over 0.4 to 1.4 V, then 2 mV steps over the 20 mV step that holds the crossing
-  * (points of the same 2 mV grid as one fine sweep of the whole span, at a ninth of its points)
+  * 20 mV steps over 0.4 to 1.4 V, then 2 mV steps over the 20 mV step that the coarse crossing
+  * falls in and one step either side (the coarse interpolation can misplace a curved crossing by
+  * part of a step: at ss_rc_bcs it put 0.8816 V into the step above the true one); points of the
+  * same 2 mV grid as one fine sweep of the whole span, at a third of its points
   dc vcmc 0.4 1.4 0.02
   let icm = i(vsp) + i(vsn)
   meas dc cmc_c when icm=0
-  let va = 0.4 + 0.02*floor((cmc_c - 0.4)/0.02)
-  let vb = va + 0.02
+  let va = 0.4 + 0.02*floor((cmc_c - 0.4)/0.02) - 0.02
+  let vb = va + 0.06
   destroy
   dc vcmc $&va $&vb 0.002
   let icm = i(vsp) + i(vsn)
@@ -295,13 +297,14 @@ echo "phase_int3_2m_deg = $&phase_int3_2m_deg"
 destroy
 
 * ---------- HD3 at 150 mV pk differential, 200 kHz, from a transient ----------
-tran 5n 25u 0 5n
+* 5 us to settle (the cell's own poles are above 10 MHz and cmc is held), then 2 periods
+tran 5n 15u 0 5n
 linearize i(vsp) i(vsn)
 let id = i(vsn) - i(vsp)
 let w0 = 2*pi*200e3
 let tt = time
-* last 3 periods (10 us to 25 us): first and third harmonic by correlation
-let sel = tt ge 10e-6
+* last 2 periods (5 us to 15 us): first and third harmonic by correlation
+let sel = tt ge 5e-6
 let s1 = mean(sel*id*sin(w0*tt))
 let c1 = mean(sel*id*cos(w0*tt))
 let s3 = mean(sel*id*sin(3*w0*tt))

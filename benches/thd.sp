@@ -1,11 +1,11 @@
 * thd: THD of v(outp,outn) for a 100 mV peak differential input at 200 kHz, at the best code
-* After the search (benches/bestcode.inc), a transient of 5 us to settle and 2 periods of record;
+* After the search (benches/bestcode.inc), a transient of 3 us to settle and 2 periods of record;
 * the post script benches/thd.py takes a coherent FFT of the last 2 periods (harmonics 2 to 7): a
 * coherent record of a noiseless steady state gives the same harmonics over 2 periods as over 10,
-* at 27 % of the transient.
-* 5 us is a whole number of periods and some twenty times the slowest section's decay (about
-* 0.26 us); with 15 us to settle thd_dbc, out_pk_mv and in_pk_mv read the same to six digits (tt,
-* code 27: -52.8933 dBc; ss_cold, code 37: -65.3720 dBc; extracted).
+* at a quarter of the transient.
+* 3 us is some eleven times the slowest section's decay (about 0.26 us): what is left of the
+* start is below 1e-5 of the tone. Earlier, 15 us and 5 us to settle read the same to six digits
+* (tt, code 27: -52.8933 dBc; ss_cold, code 37: -65.3720 dBc; extracted, the first cell).
 .include spice/lp1.spice
 .include spice/bq_hq.spice
 .include spice/bq_lq.spice
@@ -17,7 +17,7 @@ xdut inp inn outp outn d5 d4 d3 d2 d1 d0 iref vcm vdd 0 snelltune
 .control
 save v(inp) v(inn)
 alter @vin[sin] = [ 0 0.1 200k ]
-tran 5n 15u 0 10n
+tran 5n 13u 0 10n
 wrdata thd_tran.txt v(outp)-v(outn) v(inp)-v(inn)
 .endc
 .end
