@@ -809,10 +809,37 @@ replace them. No limit was eased.
 6. The model learns each node's conductance from the same impedance matrix, and its test takes a
    known lossy node both ways.
 7. The tune bus at start-up belongs to the power-down work (R20's boost current, and the project's
-   start-up figure ended by the tune bus), which is the next item of the plan and is listed on
-   signoff/pending; the boost is sized there for the doubled gates.
+   start-up figure ended by the tune bus), which is the next item of the plan, after this one; the
+   boost is sized there for the doubled gates.
 8. The noise bench is timed on the extracted k = 2 cell at ss_cold and made to finish well inside
    its limit before the whole run.
 9. The planted faults are re-cut against the new files (C_C's four MIMs out of schematic and
    layout) and the R_S fault re-run after the range's fix; if it slips, it is re-aimed, and the
    design is not moved to catch it.
+
+The built design against R15 to R17 and R22
+-------------------------------------------
+
+What the plan above became, and the run that shows each finding's answer. Runs: ``.ci/run`` on a
+clean clone of c1ee6af (``signoff run`` of each configuration, whole, every leaf cell and bq_hq
+extracted), unless a line names another; the review table ``doc/review.md`` holds the same rows.
+
+- R15 (offset held at half the power budget). Attempts 4 to 6 are in ``doc/failures.md``; the
+  design is attempt 6, this plan (k = 2, C_C on cs and tr, the mirror group for offset). Offset
+  bench, tt, code 32, 30 samples: 5.15 mV against 8 mV (aim 7 mV): met. Power bench, tt:
+  11.66 mW, the row's 12 mW met, the plan's 11.4 mW budget missed by 0.26 mW (item 9 estimated
+  about 10.9 mW; the difference was not split by block).
+- R16 (phase and CM margins at their limits). gm_cell, extracted: +0.12° tt, +0.53° ss_cold,
+  -0.52° ff_hot (aim ±1.2°); at the crossings -0.53° to +0.55° (``make crossings``,
+  ``doc/crossings.md``). cmloop, every corner, best code: worst 81.2° (ss_cold, bq_lq n1); the
+  replica (cmfb_cell, signoff/cmfb.toml): 84.5°, 83.8°, 84.9° (aim 60°). Item 1's loops at codes 0
+  and 63 run outside CI since (``make cmloop-edges``): worst 82.4° tt, 81.0° ss_cold, 83.1°
+  ff_hot (bq_lq n1 at code 0 each).
+- R17 (the 2.0 MHz point near the bottom of the range at ff, hot). Tune bench: best codes 32 tt,
+  40 ss_cold, 15 ff_hot, so at least 15 codes from either end at every corner (aim 10); at the
+  crossings 40, 15, 18 and 40 (ss_cold_3v6, ff_hot_3v0, ss_rc_bcs, ff_rc_wcs). A scratch run of
+  the tune bench at ff_hot with the reference at 9 uA (every drawn cell extracted, outside the
+  project): best code 16, 1.997 MHz.
+- R22 (area). Drawn: gm 31,078 um² (155.1 × 200.4 um), bq_hq 0.226 mm², bias and tdac
+  0.035 mm² together (signoff's area figures). lp1 and bq_lq are not drawn yet; by hand from the
+  drawn cells about 0.57 mm² of cells before the top's routing, against the 0.65 mm² budget.

@@ -5,19 +5,19 @@ From `build/signoff/snelltune/spec/model/CORNER/model.json` (the model bench of 
 
 | Record | tt | ss_cold | ff_hot | Against |
 |---|---|---|---|---|
-| THD at 100 mV pk, 200 kHz, dBc | -53.0 | -64.8 | -45.3 | thd row: -40 |
-| amplitude where THD passes -40 dBc | 200 mV | 400 mV | 150 mV | rated 100 mV pk |
-| IM3, two tones of 50 mV pk at 0.9 and 1.1 MHz, dBc | -48.1 | -60.6 | -39.8 | no row |
-| product at 1.5 MHz of 6 and 10.5 MHz tones of 200 mV pk, input-referred, dB below a tone | -31.4 | -42.9 | -23.9 | no row |
-| cutoff over codes 0..63, MHz | 0.833 to 3.437 | 0.173 to 3.044 | 1.762 to 3.851 | range rows: 1.0 and 3.5 (stretch) |
-| codes whose peaking exceeds 1 dB | none | none | 26 to 63 | shape row: 1 dB at the best code |
+| THD at 100 mV pk, 200 kHz, dBc | -53.3 | -63.3 | -46.5 | thd row: -40 |
+| amplitude where THD passes -40 dBc | 250 mV | 400 mV | 150 mV | rated 100 mV pk |
+| IM3, two tones of 50 mV pk at 0.9 and 1.1 MHz, dBc | -48.6 | -58.8 | -41.6 | no row |
+| product at 1.5 MHz of 6 and 10.5 MHz tones of 200 mV pk, input-referred, dB below a tone | -31.3 | -41.4 | -24.4 | no row |
+| cutoff over codes 0..63, MHz | 0.728 to 3.315 | 0.146 to 3.354 | 1.546 to 3.481 | range rows: 1.0 and 3.5 (stretch) |
+| codes whose peaking exceeds 1 dB | none | none | none | shape row: 1 dB at the best code |
 
 The model against the transistors at the ends of the code range and at the tune bench's best code (tune bench of the same run, extracted cells):
 
 | Corner | fc code 0, MHz: model / transistors | fc code 63, MHz: model / transistors | peaking at the best code, dB: model / transistors |
 |---|---|---|---|
-| tt | 0.833 / 0.850 | 3.437 / 3.394 | 0.32 / 0.29 (code 27) |
-| ss_cold | 0.173 / 0.178 | 3.044 / 3.033 | 0.00 / 0.00 (code 37) |
-| ff_hot | 1.762 / 1.765 | 3.851 / 3.790 | 0.77 / 0.76 (code 7) |
+| tt | 0.728 / 0.655 | 3.315 / 3.735 | 0.16 / 0.16 (code 32) |
+| ss_cold | 0.146 / 0.124 | 3.354 / 3.820 | 0.18 / 0.17 (code 40) |
+| ff_hot | 1.546 / 1.493 | 3.481 / 3.945 | 0.22 / 0.24 (code 15) |
 
 The full records are the CSV files in the output folder (not committed): im3_amplitude.csv, out_of_band.csv, response_codes.csv, thd_amplitude.csv.
