@@ -73,30 +73,9 @@ let code_now = 0
 let sl = 0
 let nsec = 6
 while done = 0
-  * the code's bits onto the pins
-  let c = code
-  let k5 = floor(c/32)
-  let c = c - 32*k5
-  let k4 = floor(c/16)
-  let c = c - 16*k4
-  let k3 = floor(c/8)
-  let c = c - 8*k3
-  let k2 = floor(c/4)
-  let c = c - 4*k2
-  let k1 = floor(c/2)
-  let k0 = c - 2*k1
-  let x5 = k5*vsup
-  let x4 = k4*vsup
-  let x3 = k3*vsup
-  let x2 = k2*vsup
-  let x1 = k1*vsup
-  let x0 = k0*vsup
-  alter vb5 dc = $&x5
-  alter vb4 dc = $&x4
-  alter vb3 dc = $&x3
-  alter vb2 dc = $&x2
-  alter vb1 dc = $&x1
-  alter vb0 dc = $&x0
+  * the code's bits onto the pins (benches/codepins.inc)
+  let pins_code = code
+.include benches/codepins.inc
   ac dec 200 1k 20meg
   let h = (v(outp) - v(outn))/(v(inp) - v(inn))
   let ph = 180/pi*cph(h)

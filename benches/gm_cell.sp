@@ -101,18 +101,8 @@ let c = 0
 let np = 0
 let done = 0
 while done = 0
-  let x5 = vsup*(floor(c/32) - 2*floor(c/64))
-  let x4 = vsup*(floor(c/16) - 2*floor(c/32))
-  let x3 = vsup*(floor(c/8) - 2*floor(c/16))
-  let x2 = vsup*(floor(c/4) - 2*floor(c/8))
-  let x1 = vsup*(floor(c/2) - 2*floor(c/4))
-  let x0 = vsup*(c - 2*floor(c/2))
-  alter vb5 dc = $&x5
-  alter vb4 dc = $&x4
-  alter vb3 dc = $&x3
-  alter vb2 dc = $&x2
-  alter vb1 dc = $&x1
-  alter vb0 dc = $&x0
+  let pins_code = c
+.include benches/codepins.inc
   ac lin 1 10k 10k
   let g = real((i(vsn) - i(vsp))/2/(v(inp) - v(inn)))
   destroy
@@ -197,18 +187,8 @@ while k < 3
   if k = 1
     let cc = 63
   end
-  let x5 = vsup*(floor(cc/32) - 2*floor(cc/64))
-  let x4 = vsup*(floor(cc/16) - 2*floor(cc/32))
-  let x3 = vsup*(floor(cc/8) - 2*floor(cc/16))
-  let x2 = vsup*(floor(cc/4) - 2*floor(cc/8))
-  let x1 = vsup*(floor(cc/2) - 2*floor(cc/4))
-  let x0 = vsup*(cc - 2*floor(cc/2))
-  alter vb5 dc = $&x5
-  alter vb4 dc = $&x4
-  alter vb3 dc = $&x3
-  alter vb2 dc = $&x2
-  alter vb1 dc = $&x1
-  alter vb0 dc = $&x0
+  let pins_code = cc
+.include benches/codepins.inc
   * 20 mV steps over 0.4 to 1.4 V, then 2 mV steps over the 20 mV step that the coarse crossing
   * falls in and one step either side (the coarse interpolation can misplace a curved crossing by
   * part of a step: at ss_rc_bcs it put 0.8816 V into the step above the true one); points of the
@@ -240,18 +220,8 @@ echo "cmc_bal_best_v = $&cmc_vbest"
 
 * ---------- operating point at the best code, cmc balanced ----------
 let cc = code_best
-let x5 = vsup*(floor(cc/32) - 2*floor(cc/64))
-let x4 = vsup*(floor(cc/16) - 2*floor(cc/32))
-let x3 = vsup*(floor(cc/8) - 2*floor(cc/16))
-let x2 = vsup*(floor(cc/4) - 2*floor(cc/8))
-let x1 = vsup*(floor(cc/2) - 2*floor(cc/4))
-let x0 = vsup*(cc - 2*floor(cc/2))
-alter vb5 dc = $&x5
-alter vb4 dc = $&x4
-alter vb3 dc = $&x3
-alter vb2 dc = $&x2
-alter vb1 dc = $&x1
-alter vb0 dc = $&x0
+let pins_code = cc
+.include benches/codepins.inc
 alter vcmc dc = cmc_vbest
 op
 let vout_cm = (v(outp) + v(outn))/2

@@ -55,23 +55,14 @@ xmp dmp vtp vdd vdd sg13_hv_pmos w=24u l=12u ng=4 m=1
 .control
 op
 let hi = v(vdd)
+let vsup = hi
 let itn = vector(64)*0
 let itp = vector(64)*0
 set opplot = $curplot
 let code = 0
 while code < 64
-  let v5 = hi*(floor(code/32) - 2*floor(code/64))
-  let v4 = hi*(floor(code/16) - 2*floor(code/32))
-  let v3 = hi*(floor(code/8) - 2*floor(code/16))
-  let v2 = hi*(floor(code/4) - 2*floor(code/8))
-  let v1 = hi*(floor(code/2) - 2*floor(code/4))
-  let v0 = hi*(code - 2*floor(code/2))
-  alter vb5 dc = $&v5
-  alter vb4 dc = $&v4
-  alter vb3 dc = $&v3
-  alter vb2 dc = $&v2
-  alter vb1 dc = $&v1
-  alter vb0 dc = $&v0
+  let pins_code = code
+.include benches/codepins.inc
   set s_code = "$&code"
   op
   let tn = -i(vmn)
