@@ -267,13 +267,13 @@ echo "phase_int3_2m_deg = $&phase_int3_2m_deg"
 destroy
 
 * ---------- HD3 at 150 mV pk differential, 200 kHz, from a transient ----------
-* 5 us to settle (the cell's own poles are above 10 MHz and cmc is held), then 2 periods
-tran 5n 15u 0 5n
+* 5 us to settle (the cell's own poles are above 10 MHz and cmc is held), then 1 period
+tran 5n 10u 0 5n
 linearize i(vsp) i(vsn)
 let id = i(vsn) - i(vsp)
 let w0 = 2*pi*200e3
 let tt = time
-* last 2 periods (5 us to 15 us): first and third harmonic by correlation
+* the last period (5 us to 10 us): first and third harmonic by correlation
 let sel = tt ge 5e-6
 let s1 = mean(sel*id*sin(w0*tt))
 let c1 = mean(sel*id*cos(w0*tt))
