@@ -7,6 +7,8 @@
 * is below 1e-5 of either tone. Earlier, 15 us and 5 us to settle read the same to 3e-8 dB
 * (pass_gain_db) and 3e-7 dB (sel_db) at tt, code 27, and ss_cold, code 37 (extracted, the first
 * cell).
+* Run in two stages by benches/staged.py (the search, then this block from the best code's
+* operating point as nodesets); the deck itself is whole and runs as it stands too.
 .include spice/lp1.spice
 .include spice/bq_hq.spice
 .include spice/bq_lq.spice

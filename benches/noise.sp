@@ -1,6 +1,8 @@
 * noise: input-referred noise integrated from 10 kHz to 2 MHz at the best code, referred to vin,
 * whose differential gain to the source is 1. The code search and .noise on the default solver, whose
 * operating points benches/fixture.inc starts at the first gmin step.
+* Run in two stages by benches/staged.py (the search, then this block from the best code's
+* operating point as nodesets); the deck itself is whole and runs as it stands too.
 .include spice/lp1.spice
 .include spice/bq_hq.spice
 .include spice/bq_lq.spice

@@ -1,5 +1,7 @@
 * power: supply power at the best code, averaged over 5 us of a transient (not from an
 * operating point), from 5 us on, in steps of at most 50 ns (the supply and inputs are still); the 10 uA reference is fed from the same supply, so it is included.
+* Run in two stages by benches/staged.py (the search, then this block from the best code's
+* operating point as nodesets); the deck itself is whole and runs as it stands too.
 .include spice/lp1.spice
 .include spice/bq_hq.spice
 .include spice/bq_lq.spice

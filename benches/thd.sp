@@ -6,6 +6,8 @@
 * 3 us is some eleven times the slowest section's decay (about 0.26 us): what is left of the
 * start is below 1e-5 of the tone. Earlier, 15 us and 5 us to settle read the same to six digits
 * (tt, code 27: -52.8933 dBc; ss_cold, code 37: -65.3720 dBc; extracted, the first cell).
+* Run in two stages by benches/staged.py (the search, then this block from the best code's
+* operating point as nodesets); the deck itself is whole and runs as it stands too.
 .include spice/lp1.spice
 .include spice/bq_hq.spice
 .include spice/bq_lq.spice
