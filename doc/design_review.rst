@@ -821,8 +821,8 @@ The built design against R15 to R17 and R22
 -------------------------------------------
 
 What the plan above became, and the run that shows each finding's answer. Runs: ``.ci/run`` on a
-clean clone of c1ee6af (``signoff run`` of each configuration, whole, every leaf cell and bq_hq
-extracted), unless a line names another; the review table ``doc/review.md`` holds the same rows.
+clean clone of ee52b6f (``signoff run`` of each configuration, whole, every leaf cell and bq_hq
+extracted; the same figures as c1ee6af's run but startup's), unless a line names another; the review table ``doc/review.md`` holds the same rows.
 
 - R15 (offset held at half the power budget). Attempts 4 to 6 are in ``doc/failures.md``; the
   design is attempt 6, this plan (k = 2, C_C on cs and tr, the mirror group for offset). Offset

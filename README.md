@@ -31,7 +31,7 @@ bench only) and `snelltune` (the IP, loops closed). The bus contract between the
 
 ## Results
 
-From `.ci/run` on a clean clone (its `signoff run signoff/snelltune.toml`, whole) with every leaf
+From `.ci/run` on a clean clone of ee52b6f (its `signoff run signoff/snelltune.toml`, whole) with every leaf
 cell and bq_hq drawn and simulated from its extracted layout (gm, cmfb, bias, tdac and bq_hq; lp1
 and bq_lq are SPICE levels made of the extracted gm and cmfb), each row at its best code at the
 corners of the locked limits: tt (3.3 V, 27 C), ss_cold (ss, rhigh and MIM wcs, 3.0 V, -40 C),
@@ -74,8 +74,10 @@ that its bench needs around it), DRC zero and an LVS match:
 
 bias (9,689 um²) and tdac (25,810 um²) are drawn too and checked inside those configurations.
 Power is 11.66 mW at tt (power bench, from a transient): the row's 12 mW is met; the plan's own
-budget of 11.4 mW (a 5 % margin) is missed by 0.26 mW. The mismatch rows hang on a 30-sample
-sigma, itself uncertain by about ±13 %: the spread's 0.0138 lies within that of its limit.
+budget of 11.4 mW (a 5 % margin) is missed by 0.26 mW. The row is stated at tt alone; the same
+bench read 12.94 mW at ss_cold and 10.06 mW at ff_hot (one run outside CI, ee52b6f). The mismatch rows hang on a 30-sample
+sigma, itself uncertain by about ±13 %: the spread's 0.0138 is 8 % under its limit, inside that
+uncertainty.
 
 **Margins.** Aims for the rows that the corners' own spread could break (no gate; each is
 recorded here beside its row's limit, met or not):
@@ -90,18 +92,24 @@ The phase spread over the three corners is 1.05° (-0.52 to +0.53); a Gm/C repli
 tuning loop of the specification's later work wants about ±0.3° (design review R18): not reached.
 With the reference current 10 % low (9 uA) at ff_hot the best code is 16 (1.997 MHz; scratch run of
 the tune bench, every drawn cell extracted), one code above its 15 at 10 uA. The CM loops at codes
-0 and 63 (`make cmloop-edges`, outside CI; pm_edge_deg, printed, no row): worst 82.4° tt, 81.0° ss_cold, 83.1° ff_hot, each bq_lq n1 at code 0.
+0 and 63 (`make cmloop-edges`, outside CI; pm_edge_deg, printed, no row): worst 82.4° tt, 81.0°
+ss_cold, 83.1° ff_hot, each bq_lq n1 at code 0.
 
-**CI time.** `.ci/run` on a clean clone with an empty HOME: CI_TIME. CI_BREAKDOWN Nearly all
-of it is operating points: the extracted filter has some 2,500 MOS instances (one a finger), and
+**CI time.** `.ci/run` on a clean clone of ee52b6f with an empty HOME, 8 cores: 22 minutes 40 s of
+wall time, 109.8 core-minutes (user 108.8 + sys 1.0 minutes, `time`), within CI's 120. By its run
+folders, the benches' runs took about (core-minutes, the three corners or the 30 samples): model
+11.3, filter 10.9, tune 10.2, offset 9.9, spread 9.6, cmloop 8.7, startup 7.9, thd 7.9, noise 5.4,
+bq_hq_ac 4.6, gm_cell 3.1, tdac_cell 2.0, power 1.5, cmfb_cell 1.4; the three faults' reruns about
+10 more (thd and gm_cell at three corners each, bq_hq's LVS); extraction, DRC, LVS, the netlists,
+the layouts and pytest the rest. Nearly all of it is operating points: the extracted filter has some 2,500 MOS instances (one a finger), and
 ngspice's gmin stepping takes about 950 Newton iterations (20 s at tt) to find one from zero,
 while no plain Newton step from a neighbouring code's solution, even one LSB away, converges
 (`doc/failures.md`, "CI time").
 
 The crossings of the specification's ranges (ss at -40 C and 3.6 V; ff at 85 C and 3.0 V; ss
 transistors with bcs rhigh and MIM, ff transistors with wcs rhigh and MIM, both at 27 C and 3.3 V)
-are run outside CI by `make crossings` (`doc/crossings.md`): every binding and project row that their benches print is
-met there (cutoff 1.981 to 2.022 MHz, phase -0.53 to +0.55°, replica margin 83.8° or more), and the
+are run outside CI by `make crossings` (`doc/crossings.md`): every binding and project row that
+their benches print is met there (cutoff 1.981 to 2.022 MHz, phase -0.53 to +0.55°, replica margin 83.8° or more), and the
 stretch range rows, locked at tt only, read outside their limits at three crossings (range_low
 1.48 MHz at ff_hot_3v0). At ss_rc_bcs, code 63, no stepping found the operating point and ngspice's
 transient one stood in, as at ss_cold (`doc/failures.md`). The other filter benches (thd, noise,
@@ -220,7 +228,9 @@ at the fixed code 32, the typical corner's best code with the drawn cells.
 deck a bench, with `fixture.inc` (the outside world: supply, 10 uA reference, 1 kohm differential
 source at vdd/2, 2 pF loads, code pins through 1 kohm), `bestcode.inc` (the search for the best
 code) and `codepins.inc` (a code's bits onto the pins) that the decks include, the post scripts, the
-cmloop bench's command (`cmloop.py`), and the crossings' configuration and summary
+cmloop bench's command (`cmloop.py`) and `staged.py`, which runs the thd, noise, filter and power
+decks in two stages (the search, then the deck's own block from the best code's operating point as
+nodesets), and the crossings' configuration and summary
 script, and `benches/model/` the model bench's decks; `snelltune/` the measurement code, the offset
 split, the model (`model.py`), its bench (`model_bench.py`) and records (`model_records.py`);
 `tests/` their tests and the planted faults; `signoff/` the configurations and the pending list; `doc/` the datasheet

@@ -4,12 +4,12 @@ Engineering note. Tunable 2 MHz fifth-order Butterworth Gm-C low-pass, IHP SG13G
 3.0 to 3.6 V, -40 to 85 C. One I or Q path of a zero-IF sub-GHz receiver's baseband.
 
 **Sources of this note.** The transistor figures are those of the README's results table: `.ci/run`
-on a clean clone, `signoff run` of each configuration in `signoff/`, whole, every leaf cell (gm,
+on a clean clone of ee52b6f, `signoff run` of each configuration in `signoff/`, whole, every leaf cell (gm,
 cmfb, bias, tdac) and bq_hq simulated from its extracted layout; lp1 and bq_lq are SPICE levels
 (`spice/`) made of the extracted gm and cmfb. Figures beyond that table come from `doc/review.md`
 and `doc/failures.md`, each with its run named there. The model's figures and the curves come from
-the same run (`.ci/run` on a clean clone of c1ee6af, every drawn cell extracted), its model and
-tune benches, then `make records plots`. Each figure names its netlist (schematic, extracted or
+`.ci/run` on a clean clone of c1ee6af (every drawn cell extracted; its model and tune figures are
+the same as ee52b6f's), its model and tune benches, then `make records plots`. Each figure names its netlist (schematic, extracted or
 model) and its bench.
 
 ## The IP
@@ -37,7 +37,7 @@ vss`. The benches' outside world is `benches/fixture.inc`; nothing outside it wa
 
 | Pin | Kind | What it needs, and what was run |
 |---|---|---|
-| vdd | supply | 3.0 to 3.6 V (3.3 V typical); 11.66 mW at tt, about 3.53 mA with the reference current |
+| vdd | supply | 3.0 to 3.6 V (3.3 V typical); 11.66 mW at tt, about 3.53 mA with the reference current (12.94 mW at ss_cold and 10.06 mW at ff_hot, each at its best code: one power bench run outside CI, the row being stated at tt) |
 | vss | ground | substrate, and the body of every rhigh resistor |
 | iref | current in | 10 uA into the pin, sunk by a diode-connected NMOS in `bias` (two 4u/4u fingers); the fixture feeds it from vdd (10 uA, 100 MΩ across). Every current in the filter is a copy of it; an iref error was not run |
 | d5..d0 | static code in | d5 is the MSB; high = vdd, low = vss, each the gate of a minimum NMOS switch (w=1u l=0.45u) in `tdac`; driven through 1 kΩ in the benches; I_T = code × 0.5 uA (0 to 31.5 uA), each gm side twice that. Held static: a code change during operation was not run |

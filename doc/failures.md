@@ -195,8 +195,11 @@ design, judged first on the gm_cell bench at every corner, then on the filter.
   group of parallel fingers at a time (92 runs); the CM loops at codes 0 and 63 outside CI (`make
   cmloop-edges`); gm_cell's 64-code sweep replaced by its own secant search; records of 2 periods
   (thd) and 1 (filter); the start-up transient from power-off (uic), where the operating point at
-  zero supply failed every stepping at ss_cold; KLU in the two mismatch benches. c1ee6af: 175.5
-  core-minutes, 38 minutes of wall time, green; the README gives the last run's figure.
+  zero supply failed every stepping at ss_cold; KLU in the two mismatch benches; thd, noise,
+  filter and power in two stages (the search, then the main analysis from the best code's
+  operating point as nodesets, benches/staged.py). `.ci/run`, clean clone, 8 cores: c1ee6af 175.5
+  core-minutes (38 minutes of wall time), 6dea9e1 121.8 (25.9 minutes), ee52b6f 109.8 (22.7
+  minutes).
 
 - **gm_cell's CM balance missed its crossing at ss_rc_bcs** (crossings, after the CM balance went
   from one 2 mV sweep of 0.4 to 1.4 V to a 20 mV sweep and a 2 mV sweep over the step that held the

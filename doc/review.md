@@ -3,7 +3,8 @@
 Each finding of the plan's design review (R1 to R9), of the review of the first cut (R10 to R14) and
 of the review after the specification was built (R15 to R17, R22), what the design does about it,
 and the bench run that shows it. Unless a row says otherwise, the figures are from `.ci/run` on a
-clean clone of c1ee6af (`signoff run` of each configuration, whole) with every leaf cell and bq_hq
+clean clone of ee52b6f (`signoff run` of each configuration, whole; the same figures as c1ee6af's
+run but startup's, whose transient now starts from power-off) with every leaf cell and bq_hq
 simulated from its extracted layout; each names its bench and corner. The cell is the k = 2 design
 (`doc/failures.md`, attempt 6). Where a run shows a miss, the row is on signoff/pending with its
 figure.
