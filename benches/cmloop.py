@@ -26,12 +26,12 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import sys
 from typing import Dict, List
 
 sys.path.insert(0, os.getcwd())
 from snelltune import measure as m  # noqa: E402
+from snelltune.ngrun import RunError, nodesets, run_deck  # noqa: E402
 
 ROOT = os.getcwd()
 LOOPS = {1: "lp1_n", 2: "hq_n1", 3: "hq_n2", 4: "lq_n1", 5: "lq_n2"}
@@ -45,26 +45,7 @@ xdut inp inn outp outn d5 d4 d3 d2 d1 d0 iref vcm vdd 0 cmbreak"""
 
 
 class BenchError(RuntimeError):
-    """A run or a reading that failed."""
-
-
-def run_deck(name: str, lines: List[str], run_dir: str) -> str:
-    """Write run_dir/name.sp, run ngspice on it there, return its output (name.log); a non-zero exit
-    or an error line is a failure."""
-    deck = os.path.join(run_dir, name + ".sp")
-    with open(deck, "w") as f:
-        f.write("\n".join(lines) + "\n")
-    log_path = os.path.join(run_dir, name + ".log")
-    with open(log_path, "w") as log:
-        proc = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
-    text = open(log_path).read()
-    if proc.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {proc.returncode} (log {log_path})")
-    for pat in (r"^\s*Error", r"simulation\(s\) aborted", r"no such vector", r"doAnalyses: "):
-        hit = re.search(pat, text, re.M | re.I)
-        if hit:
-            raise BenchError(f"{name}: {text[hit.start(): text.find(chr(10), hit.start())].strip()}")
-    return text
+    """A reading that failed."""
 
 
 def circuit(netlist: str) -> List[str]:
@@ -74,20 +55,6 @@ def circuit(netlist: str) -> List[str]:
     lines = ["cmloop", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     lines += [f".include {ROOT}/spice/{lvl}.spice" for lvl in LEVELS if lvl not in held]
     return lines + [CMBREAK, f".include {ROOT}/benches/fixture.inc"]
-
-
-def nodesets(raw: str, out: str) -> str:
-    """wrnodev's .ic lines as .nodeset lines (device internal nodes, with #, left out)."""
-    sets = []
-    for line in open(raw):
-        hit = re.match(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line)
-        if hit and "#" not in hit.group(1):
-            sets.append(f".nodeset v({hit.group(1)})={hit.group(2)}")
-    if len(sets) < 20:
-        raise BenchError(f"{raw}: {len(sets)} node voltages")
-    with open(out, "w") as f:
-        f.write("* written by benches/cmloop.py: the operating point as nodesets\n" + "\n".join(sets) + "\n")
-    return out
 
 
 def pins(code: int) -> List[str]:
@@ -132,7 +99,7 @@ def main() -> int:
             run_deck(f"op_{c}", base + [".control"] + pins(c) + ["op", f"wrnodev {run}/op_{c}.txt", ".endc",
                                                                    ".end"], run)
         raw = os.path.join(run, "op_best.txt" if pas == 0 else f"op_{c}.txt")
-        ns = nodesets(raw, raw[:-4] + ".inc")
+        ns = nodesets(raw, raw[:-4] + ".inc", "benches/cmloop.py")
         logs.append(run_deck(f"loops_{c}", loops_deck(c, ns, base, pas), run))
     order = re.findall(r"^loop: pass (\S+) loop (\S+)", "\n".join(logs), re.M)
     nrec = 5 * len(passes)
@@ -163,6 +130,6 @@ def main() -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, m.MeasureError, OSError, KeyError, ValueError) as exc:
+    except (BenchError, RunError, m.MeasureError, OSError, KeyError, ValueError) as exc:
         print(f"cmloop bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -23,31 +23,15 @@ import subprocess
 import sys
 from typing import List
 
+sys.path.insert(0, os.getcwd())
+from snelltune.ngrun import RunError, nodesets, run_deck  # noqa: E402
+
 ROOT = os.getcwd()
 SEARCH = ".include benches/bestcode.inc"
 
 
 class BenchError(RuntimeError):
-    """A run or a reading that failed."""
-
-
-def run_deck(name: str, lines: List[str], run_dir: str) -> str:
-    """Write run_dir/name.sp, run ngspice on it there, return its output (name.log); a non-zero exit
-    or an error line is a failure."""
-    deck = os.path.join(run_dir, name + ".sp")
-    with open(deck, "w") as f:
-        f.write("\n".join(lines) + "\n")
-    log_path = os.path.join(run_dir, name + ".log")
-    with open(log_path, "w") as log:
-        proc = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
-    text = open(log_path).read()
-    if proc.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {proc.returncode} (log {log_path})")
-    for pat in (r"^\s*Error", r"simulation\(s\) aborted", r"no such vector", r"doAnalyses: "):
-        hit = re.search(pat, text, re.M | re.I)
-        if hit:
-            raise BenchError(f"{name}: {text[hit.start(): text.find(chr(10), hit.start())].strip()}")
-    return text
+    """A reading that failed."""
 
 
 def split_deck(bench: str, netlist: str) -> tuple[List[str], List[str]]:
@@ -71,21 +55,6 @@ def split_deck(bench: str, netlist: str) -> tuple[List[str], List[str]]:
     return circuit, lines[at + 1:]
 
 
-def nodesets(raw: str, out: str) -> str:
-    """wrnodev's .ic lines as .nodeset lines (device internal nodes, with #, left out)."""
-    sets = []
-    for line in open(raw):
-        hit = re.match(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line)
-        if hit and "#" not in hit.group(1):
-            sets.append(f".nodeset v({hit.group(1)})={hit.group(2)}")
-    if len(sets) < 20:
-        raise BenchError(f"{raw}: {len(sets)} node voltages")
-    with open(out, "w") as f:
-        f.write("* written by benches/staged.py: the best code's operating point as nodesets\n")
-        f.write("\n".join(sets) + "\n")
-    return out
-
-
 def main(bench: str) -> int:
     run = os.environ["SIGNOFF_DIR"]
     netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
@@ -97,7 +66,7 @@ def main(bench: str) -> int:
     if len(best) != 1:
         raise BenchError("search: no 'probe: best' line")
     code = int(float(best[0]))
-    ns = nodesets(os.path.join(run, "op_best.txt"), os.path.join(run, "op_best.inc"))
+    ns = nodesets(os.path.join(run, "op_best.txt"), os.path.join(run, "op_best.inc"), "benches/staged.py")
     log = run_deck("main", head + circuit + [f".include {ns}", ".control", "optran 1 1 1 100n 60u 0",
                                              "save v(outp) v(outn)", "setplot const", "let vsup = @vdd[dc]",
                                              f"let pins_code = {code}", ".include benches/codepins.inc",
@@ -120,6 +89,6 @@ if __name__ == "__main__":
         sys.exit(2)
     try:
         sys.exit(main(sys.argv[1]))
-    except (BenchError, OSError, KeyError, ValueError) as exc:
+    except (BenchError, RunError, OSError, KeyError, ValueError) as exc:
         print(f"{sys.argv[1]} bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -26,7 +26,6 @@ from __future__ import annotations
 import json
 import os
 import re
-import subprocess
 import sys
 from typing import Dict, List, Tuple
 
@@ -35,6 +34,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from snelltune import measure  # noqa: E402
 from snelltune import model as mdl  # noqa: E402
+from snelltune import ngrun  # noqa: E402
 
 ROOT = os.getcwd()
 DECKS = os.path.join(ROOT, "benches", "model")
@@ -60,27 +60,8 @@ class BenchError(RuntimeError):
 # ---------------------------------------------------------------- running ngspice
 
 def run_deck(name: str, lines: List[str], run_dir: str) -> str:
-    """Write run_dir/name.sp from lines, run ngspice on it there (its output in name.log, its
-    messages in name.err), return the output. A non-zero exit, an error line in either, or an
-    operating point that fell back to a transient one is a failure."""
-    deck = os.path.join(run_dir, name + ".sp")
-    with open(deck, "w") as f:
-        f.write("\n".join(lines) + "\n")
-    log_path = os.path.join(run_dir, name + ".log")
-    err_path = os.path.join(run_dir, name + ".err")
-    with open(log_path, "w") as log, open(err_path, "w") as err:
-        proc = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=log, stderr=err)
-    text = open(log_path).read()
-    if proc.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {proc.returncode} (log {log_path})")
-    for path, body in ((log_path, text), (err_path, open(err_path).read())):
-        for pat in (r"^\s*Error", r"simulation\(s\) aborted", r"Transient op finished", r"no such vector",
-                    r"doAnalyses: "):
-            m = re.search(pat, body, re.M | re.I)
-            if m:
-                line = body[m.start(): body.find("\n", m.start())]
-                raise BenchError(f"{name}: {line.strip()} ({path})")
-    return text
+    """ngrun.run_deck with its messages apart (name.err) and no transient operating point."""
+    return ngrun.run_deck(name, lines, run_dir, err_file=True, no_transient_op=True)
 
 
 def nodeset_run(name: str, lines: List[str], run_dir: str) -> str:
@@ -94,18 +75,7 @@ def nodeset_run(name: str, lines: List[str], run_dir: str) -> str:
     internal nodes (names with #) are left out."""
     raw = os.path.join(run_dir, name + ".txt")
     run_deck(name, lines + [f"wrnodev {raw}", ".endc", ".end"], run_dir)
-    out = []
-    for line in open(raw):
-        m = re.match(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line)
-        if m and "#" not in m.group(1):
-            out.append(f".nodeset v({m.group(1)})={m.group(2)}")
-    if len(out) < 20:
-        raise BenchError(f"{name}: {len(out)} node voltages in {raw}")
-    path = os.path.join(run_dir, name + ".inc")
-    with open(path, "w") as f:
-        f.write(f"* written by snelltune/model_bench.py from {name}.sp: its operating point as nodesets\n")
-        f.write("\n".join(out) + "\n")
-    return path
+    return ngrun.nodesets(raw, os.path.join(run_dir, name + ".inc"), f"snelltune/model_bench.py from {name}.sp")
 
 
 def header(title: str) -> List[str]:
@@ -598,6 +568,6 @@ def main() -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, mdl.ModelError, measure.MeasureError, OSError, KeyError) as exc:
+    except (BenchError, ngrun.RunError, mdl.ModelError, measure.MeasureError, OSError, KeyError) as exc:
         print(f"model bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
