@@ -45,13 +45,13 @@ C_C on the outputs' fixed CM paths, the mirror group sized for offset.
 | cutoff, MHz | 1.94 to 2.06 | 2.010 | 2.017 (ss_cold) | met | tune | extracted |
 | thd, dBc | ≤ -40 | -53.0 | -46.1 (ff_hot) | met | thd | extracted |
 | noise, mV | ≤ 0.8 | 0.206 | 0.267 (ss_cold) | met | noise | extracted |
-| offset sigma, mV | ≤ 8 | 5.15 | (tt only) | met | offset | extracted |
+| offset sigma, mV | ≤ 8 | 5.15 (30 samples: a low draw; budget with the model's 6.02) | (tt only) | met | offset | extracted |
 | cutoff_spread, sigma/mean | ≤ 0.015 | 0.0138 | (tt only) | met | spread | extracted |
 | cmfb_pm, deg | ≥ 55 | 82.6 | 81.2 (ss_cold, bq_lq n1) | met | cmloop | extracted |
 | power, mW | ≤ 12 | 11.66 | (tt only) | met | power | extracted |
 | function_tt, dB | -1 to 1 | -0.02 | (tt only) | met | filter | extracted |
 | function, dB | ≥ 40 | 47.0 | 47.0 (tt) | met | filter | extracted |
-| startup, us | ≤ 20 | 6.90 | 6.93 (ss_cold) | met | startup | extracted |
+| startup, us (every integrator CM within 50 mV of vcm, from the end of a 2 us supply ramp, with the 10 uA reference, the code pins and the input CM on from the start) | ≤ 20 | 6.90 | 6.93 (ss_cold) | met | startup | extracted |
 | model_cutoff, % | ≤ 3 | 0.01 | 0.11 (ff_hot) | met | model | model and extracted |
 | model_noise, % | ≤ 20 | 2.3 | 2.3 (tt) | met | model | model and extracted |
 | range_low (stretch), MHz | ≤ 1.0 | 0.655 | (tt only) | met | tune | extracted |
@@ -77,7 +77,16 @@ Power is 11.66 mW at tt (power bench, from a transient): the row's 12 mW is met;
 budget of 11.4 mW (a 5 % margin) is missed by 0.26 mW. The row is stated at tt alone; the same
 bench read 12.94 mW at ss_cold and 10.06 mW at ff_hot (one run outside CI, ee52b6f). The mismatch rows hang on a 30-sample
 sigma, itself uncertain by about ±13 %: the spread's 0.0138 is 8 % under its limit, inside that
-uncertainty.
+uncertainty. The offset's 5.15 mV is a low draw: the model's 6.02 mV (model bench, tt, code 32)
+lies 17 % above it, outside that uncertainty, and is the figure to budget offset with.
+
+The start-up figure is the startup bench's: vdd held at 0 until 1 us and ramped to full by 3 us,
+the 10 uA reference, the code pins and the input CM at their final values from t = 0, and the time
+from the ramp's end until every integrator node's CM is within 50 mV of vcm. The tune bus settles
+well after the CM, so the cutoff is not at its final value at the start-up time: a faster ramp or a
+reference that rises with the supply lengthens the start-up, and the filter must not be used until
+the tune bus has settled. The bench writes the CM nodes only, and no run of the built design
+measures the tune bus's settling.
 
 **Margins.** Aims for the rows that the corners' own spread could break (no gate; each is
 recorded here beside its row's limit, met or not):

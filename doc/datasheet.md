@@ -16,7 +16,10 @@ model) and its bench.
 
 snelltune filters a differential baseband signal with a fifth-order Butterworth low-pass whose -3 dB
 cutoff a 6-bit code sets: about 0.65 to 3.73 MHz at typical (tune bench, tt, extracted), and 2.0 MHz
-±3 % at every corner at that corner's best code (32 at tt, 40 at ss_cold, 15 at ff_hot). Ten equal
+±3 % at every corner at that corner's best code (32 at tt, 40 at ss_cold, 15 at ff_hot).
+The best code depends on the die, the temperature, the supply and the reference current. A code
+chosen once does not keep the cutoff within ±3 % over -40 to 85 C and 3.0 to 3.6 V, so the system
+must choose it again when they move. Ten equal
 transconductors (`gm`) are tuned together through an unbalanced current mirror,
 Gm = 2·a_i/R_S' with a_i = 1 + R_T·sqrt(K/I_B)·(I_T − I_T0) and R_S' = R_S + 2/gm1; a binary-weighted
 DAC (`tdac`) makes I_T = code × 0.5 uA from a 10 uA reference, and `bias` makes the fixed counter
@@ -37,10 +40,10 @@ vss`. The benches' outside world is `benches/fixture.inc`; nothing outside it wa
 
 | Pin | Kind | What it needs, and what was run |
 |---|---|---|
-| vdd | supply | 3.0 to 3.6 V (3.3 V typical); 11.66 mW at tt, about 3.53 mA with the reference current (12.94 mW at ss_cold and 10.06 mW at ff_hot, each at its best code: one power bench run outside CI, the row being stated at tt) |
+| vdd | supply | 3.0 to 3.6 V (3.3 V typical); 11.66 mW at tt, about 3.53 mA with the reference current (12.94 mW at ss_cold and 10.06 mW at ff_hot, each at its best code: one power bench run outside CI, the row being stated at tt). Start-up (startup bench, tt, extracted): every integrator CM within 50 mV of vcm 6.90 us after the end of a 2 us ramp from 0 V, with the 10 uA reference, the code pins and the input CM at their final values from the start. The tune bus settles well after the CM, so the cutoff is not at its final value at the start-up time: a faster ramp or a reference that rises with the supply lengthens the start-up, and the filter must not be used until the tune bus has settled. |
 | vss | ground | substrate, and the body of every rhigh resistor |
-| iref | current in | 10 uA into the pin, sunk by a diode-connected NMOS in `bias` (two 4u/4u fingers); the fixture feeds it from vdd (10 uA, 100 MΩ across). Every current in the filter is a copy of it; an iref error was not run |
-| d5..d0 | static code in | d5 is the MSB; high = vdd, low = vss, each the gate of a minimum NMOS switch (w=1u l=0.45u) in `tdac`; driven through 1 kΩ in the benches; I_T = code × 0.5 uA (0 to 31.5 uA), each gm side twice that. Held static: a code change during operation was not run |
+| iref | current in | 10 uA into the pin, sunk by a diode-connected NMOS in `bias` (two 4u/4u fingers); the fixture feeds it from vdd (10 uA, 100 MΩ across). Every current in the filter is a copy of it, and the cutoff moves with it: at ff_hot, 9 uA (10 % low) takes the best code from 15 to 16 (1.997 MHz; README, Margins: a scratch run of the tune bench, every drawn cell extracted). The best code depends on the die, the temperature, the supply and the reference current. A code chosen once does not keep the cutoff within ±3 % over -40 to 85 C and 3.0 to 3.6 V, so the system must choose it again when they move. |
+| d5..d0 | static code in | d5 is the MSB; high = vdd, low = vss, each the gate of a minimum NMOS switch (w=1u l=0.45u) in `tdac`; driven through 1 kΩ in the benches; I_T = code × 0.5 uA (0 to 31.5 uA), each gm side twice that. Held static: a code change during operation was not run. The best code depends on the die, the temperature, the supply and the reference current. A code chosen once does not keep the cutoff within ±3 % over -40 to 85 C and 3.0 to 3.6 V, so the system must choose it again when they move. |
 | inp, inn | differential input | gates of lp1's Gm1 input pair (PMOS, no DC input current) and the C_C MIMs on them (four a cell, each 2 × 30u × 17.15u); input CM VDD/2, from a 1 kΩ differential source (500 Ω a leg) in every bench; no other input CM was run. Rated signal: 100 mV peak differential (thd row) |
 | outp, outn | differential output | bq_lq's output integrator node (high impedance; CM held at vcm by its cmfb). Load 2 pF a side, counted in bq_lq's C2 (1 pF differential); a different or resistive load was not run and moves that section's f0 and Q |
 | vcm | reference out | VDD/2 from an rppd divider in `bias` (2 × 62 kΩ, about 27 uA at 3.3 V), the CM reference of all five loops; it drives gates only and is left open in the filter benches: do not load it |
@@ -64,13 +67,13 @@ extracted layout, as above.
 | cutoff, MHz | 1.94 to 2.06 | 2.010 | 2.017 | ss_cold | met | extracted; tune |
 | thd, dBc (100 mV pk diff., 200 kHz) | ≤ -40 | -53.0 | -46.1 | ff_hot | met | extracted; thd |
 | noise, mV rms (10 kHz to 2 MHz, input-referred) | ≤ 0.8 | 0.206 | 0.267 | ss_cold | met | extracted; noise (.noise) |
-| offset sigma, mV | ≤ 8 | 5.15 | — | tt only | met | extracted; offset |
+| offset sigma, mV | ≤ 8 | 5.15 (30 samples: a low draw; budget with the model's 6.02) | — | tt only | met | extracted; offset |
 | cutoff_spread, sigma/mean | ≤ 0.015 | 0.0138 | — | tt only | met | extracted; spread |
 | cmfb_pm, deg (every CM loop) | ≥ 55 | 82.6 | 81.2 (bq_lq n1) | ss_cold | met | extracted; cmloop |
 | power, mW | ≤ 12 | 11.66 | — | tt only | met | extracted; power |
 | function_tt, dB (200 kHz tone gain) | -1 to 1 | -0.02 | — | tt only | met | extracted; filter |
 | function, dB (200 kHz over 6 MHz) | ≥ 40 | 47.0 | 47.0 | tt | met | extracted; filter |
-| startup, us | ≤ 20 | 6.90 | 6.93 | ss_cold | met | extracted; startup |
+| startup, us (every integrator CM within 50 mV of vcm, from the end of a 2 us supply ramp, with the 10 uA reference, the code pins and the input CM on from the start) | ≤ 20 | 6.90 | 6.93 | ss_cold | met | extracted; startup |
 | model_cutoff, % (model against transistors) | ≤ 3 | 0.01 | 0.11 | ff_hot | met | model and extracted; model |
 | model_noise, % (model against transistors) | ≤ 20 | 2.3 | 2.3 | tt | met | model and extracted; model |
 | range_low (stretch), MHz | ≤ 1.0 | 0.655 | — | tt only | met | extracted; tune |
@@ -86,13 +89,19 @@ extracted layout, as above.
 | bq_hq_f0, MHz (signoff/bq_hq.toml) | 1.94 to 2.06 | 1.999 | 1.986 (1.996 at ff_hot) | ss_cold | met | extracted bq_hq, gm, cmfb, bias, tdac; bq_hq_ac |
 | bq_hq_q (signoff/bq_hq.toml) | 1.327 to 1.909 | 1.595 | 1.619 (1.601 at ss_cold) | ff_hot | met | extracted bq_hq, gm, cmfb, bias, tdac; bq_hq_ac |
 
-Every row is met. The offset row, out of reach for the first cell after three recorded attempts,
-is met by the k = 2 cell (`doc/failures.md`, attempts 4 to 6): every width of the cell doubled at
-the same lengths, the power row's budget taken for it (11.66 mW against 12), C_C moved onto the
-outputs' fixed CM paths so that the mirror group could take the area its offset needs. The model
-rows are the absolute difference of the model's figure from the transistors' at the same corner and
-code. The spread, 0.0138 against 0.015, lies within the 30-sample sigma's own uncertainty of its
-limit.
+Every row is met. The offset row, out of reach for the first cell after three recorded attempts, is
+met by the k = 2 cell (`doc/failures.md`, attempts 4 to 6): every width of the cell doubled at the
+same lengths, the power row's budget taken for it (11.66 mW against 12), C_C moved onto the outputs'
+fixed CM paths so that the mirror group could take the area its offset needs. The model rows are the
+absolute difference of the model's figure from the transistors' at the same corner and code. The
+spread, 0.0138 against 0.015, lies within the 30-sample sigma's own uncertainty of its limit. The
+offset's 5.15 mV is a low draw: the model's 6.02 mV (model bench, tt) lies 17 % above it, outside
+that uncertainty, and is the figure to budget offset with. The start-up row is the time from the end
+of the startup bench's supply ramp (vdd at 0 until 1 us, full by 3 us) until every integrator node's
+CM is within 50 mV of vcm. The tune bus settles well after the CM, so the cutoff is not at its final
+value at the start-up time: a faster ramp or a reference that rises with the supply lengthens the
+start-up, and the filter must not be used until the tune bus has settled. The bench writes the CM
+nodes only, and no run of the built design measures the tune bus's settling.
 
 Outside CI, `make crossings` ran the tune, gm_cell, cmfb_cell, tdac_cell and bq_hq_ac benches at the
 four crossings of the specification's ranges (`doc/crossings.md`): every binding and project row
@@ -222,7 +231,11 @@ distortion (sections 7 and 10). What changes, each with its reason:
    pole, with no capacitor on ctl; the C_C of the cells on the node add to it (item 7). Each output
    carries the difference of two copies of a_i²·I_B, so its DC balances by construction at every
    code and the trim covers only mismatch. Phase margin 81.2° worst (cmloop bench, ss_cold,
-   bq_lq n1, extracted); start-up 6.93 us worst (startup bench, ss_cold, extracted).
+   bq_lq n1, extracted); start-up 6.93 us worst (startup bench, ss_cold, extracted): every
+   integrator CM within 50 mV of vcm after a 2 us supply ramp, with the 10 uA reference already on.
+   The tune bus settles well after the CM, so the cutoff is not at its final value at the start-up
+   time: a faster ramp or a reference that rises with the supply lengthens the start-up, and the
+   filter must not be used until the tune bus has settled.
 6. **Bidirectional tuning from a 6-bit code.** The original tunes one way from the balanced mirror
    (section 2, eq. 8: a_i ≥ 1 for I_T ≥ 0), with a continuous tune current of 1 to 25 uA (Table 2),
    2 MHz at I_T = 12.5 uA (Table 1) and a cutoff range of 2 MHz ±90 % (section 9). Here I_T = code ×
@@ -257,4 +270,5 @@ distortion (sections 7 and 10). What changes, each with its reason:
    twice, I_T and I_T0 copied 2:1) keeps every pole and ratio and divides the offset by sqrt(2);
    with C_C moved onto the fixed CM paths (item 7) the mirror group could take area as well (M3
    17u/4.24u, twice M7's at the same W/L; PMOS mirrors 12u/2u). Result: 5.15 mV (offset bench, tt,
-   code 32, 30 samples, extracted) at 11.66 mW (power bench, tt).
+   code 32, 30 samples, extracted) at 11.66 mW (power bench, tt). The 5.15 mV is a low draw; the
+   model's 6.02 mV (model bench, tt) is the figure to budget offset with.

@@ -14,7 +14,7 @@ figure.
 | R1 | The mirror-gate pole behind R_T against offset sizing | The mirror group sized for offset (M3 17u/4.24u, twice M7's 12u/3u area at the same W/L); its lag, flat over the corners, cancelled by C_C on the outputs' fixed CM paths, whose lead is a ratio of MIMs and flat as well (R11, R15) | gm_cell bench, every corner: phase_2m_deg (row `gm_integrator_phase` in signoff/gm.toml, ±1.5°) | +0.12° tt, +0.53° ss_cold, -0.52° ff_hot (extracted gm, bias, tdac) |
 | R2 | Offset terms left out or under-counted | Tuning bidirectional about a_i ≈ 1 at the typical best code; the split by device group (R10, table below, for the first cell); the cell at k = 2 (R15) | offset bench, tt, 30 samples | 5.15 mV against 8 mV: met |
 | R3 | Gm = 2·a_i/R_S', not a_i/R_S | R_S 6u/25u (about 5.8 kΩ), gm1 about 0.41 mS, R_S' about 10.6 kΩ: Gm 184 uS near code 33 | gm_cell: gm_us, code_best; tune: code_best | 183.7 uS at code 33 (gm_cell, tt); best codes 32 tt, 40 ss_cold, 15 ff_hot (tune) |
-| R4 | CM loops compensated on ctl | Each integrator node is the dominant CM pole (the next cells' C_C add to it); the cmfb is a differential-difference pair into a diode-connected NMOS | cmloop bench, every corner, five loops at the best code; startup bench | worst pm_deg 82.6° tt, 81.2° ss_cold, 83.1° ff_hot (bq_lq n1); startup 6.62 to 6.93 us |
+| R4 | CM loops compensated on ctl | Each integrator node is the dominant CM pole (the next cells' C_C add to it); the cmfb is a differential-difference pair into a diode-connected NMOS | cmloop bench, every corner, five loops at the best code; startup bench | worst pm_deg 82.6° tt, 81.2° ss_cold, 83.1° ff_hot (bq_lq n1); startup 6.62 to 6.93 us (every CM within 50 mV of vcm after the startup bench's 2 us supply ramp; the tune bus settles later) |
 | R5 | Noise binds at ss_cold | Tune devices long and at high overdrive, 2:1 copies of their references (fn 32u/12u, tn 64u/24u, tp and fp 24u/12u); a_i near 1 at the best code | noise bench, every corner; the first cut's contributions below | 0.206 mV tt, 0.267 mV ss_cold, 0.164 mV ff_hot |
 | R6 | Outputs not cascoded | M7 and M7' cascoded on vcn, the CM paths cascoded (40u/1u); PMOS output mirrors cascoded on vcp | gm_cell: gm_rout; filter, tt: function_tt | gm_rout 36,550 at tt (extracted); -0.02 dB |
 | R7 | Top codes break at ss_cold | Bidirectional law; the search checks each probed code's five CM nodes against vcm (100 mV); tdac keep-alive current (MK1..MK5) gives code 0 an operating point; where every stepping fails (ss_cold, codes 56 to 63, every cell extracted) a transient operating point of 60 us, settled (benches/fixture.inc) | tune bench, every corner: cm_ok_code0, cm_ok_code63 | codes 0 and 63 simulate at every corner and crossing, CM within 100 mV; at ss_cold and at the crossing ss_rc_bcs, code 63, only by the transient operating point (3.821 MHz at ss_cold, the same after 30 and 60 us) |
