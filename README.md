@@ -125,7 +125,9 @@ transient one stood in, as at ss_cold (`doc/failures.md`). The other filter benc
 offset, spread, cmloop, power, filter, startup, model) were not run at the crossings.
 
 Everything not met or not built is in `signoff/pending`, which CI prints: today only the
-specification's later work (the I and Q pair with its start-up tuning loop). The review findings
+specification's later work, the I and Q pair with its start-up tuning loop, and that loop's locked
+rows (auto_cutoff_i, auto_cutoff_q, logic_bench, logic_reset, logic_setup_slack, logic_hold_slack,
+logic_violations), none of them built yet. The review findings
 (R1 to R17, R22) and what the design does about them are `doc/review.md` (with the offset split
 and the noise contributions of the first cut); design failures met on the way are
 `doc/failures.md`; the reviews of the plans, with their cases, are `doc/design_review.rst`.
@@ -196,15 +198,18 @@ holds the gm and cmfb port spots as numbers printed by their scripts, not read f
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the project's machines (`signoff
-help`). Only its last line `SIGNOFF PASS` is signed off. Four configurations, each ending `SIGNOFF
-PASS` in CI: `signoff/snelltune.toml` (kind models: the whole filter, every locked row; it includes
+help`). Only its last line `SIGNOFF PASS` is signed off. Four configurations:
+`signoff/snelltune.toml` (kind models: the whole filter, every locked row; it includes
 `signoff/snelltune.limits.toml`, an equal copy of the specification's locked rows, and plants the
 circuit fault `tests/faults/gm_rs_half.patch`, R_S drawn at half its length in schematic and layout:
 the tuner takes up its Gm inside the cutoff row, and the thd row catches it at ff_hot), and one of
 kind analog for each drawn cell with its own row: `signoff/gm.toml` (which plants
 `tests/faults/gm_no_cc.patch`, C_C left out of schematic and layout, caught by
 gm_integrator_phase), `signoff/cmfb.toml` and `signoff/bq_hq.toml` (which plants the layout fault
-`tests/faults/bq_hq_cap_swap.patch`, caught by LVS). `signoff/pending` lists what is open.
+`tests/faults/bq_hq_cap_swap.patch`, caught by LVS). In CI the three of kind analog end `SIGNOFF
+PASS`, and `signoff/snelltune.toml` ends `SIGNOFF OPEN`: its only failing items are the start-up
+loop's seven locked rows, not built yet, which stand in `signoff/pending` with every other open
+item.
 
 ## Use
 

@@ -89,19 +89,21 @@ extracted layout, as above.
 | bq_hq_f0, MHz (signoff/bq_hq.toml) | 1.94 to 2.06 | 1.999 | 1.986 (1.996 at ff_hot) | ss_cold | met | extracted bq_hq, gm, cmfb, bias, tdac; bq_hq_ac |
 | bq_hq_q (signoff/bq_hq.toml) | 1.327 to 1.909 | 1.595 | 1.619 (1.601 at ss_cold) | ff_hot | met | extracted bq_hq, gm, cmfb, bias, tdac; bq_hq_ac |
 
-Every row is met. The offset row, out of reach for the first cell after three recorded attempts, is
-met by the k = 2 cell (`doc/failures.md`, attempts 4 to 6): every width of the cell doubled at the
-same lengths, the power row's budget taken for it (11.66 mW against 12), C_C moved onto the outputs'
-fixed CM paths so that the mirror group could take the area its offset needs. The model rows are the
-absolute difference of the model's figure from the transistors' at the same corner and code. The
-spread, 0.0138 against 0.015, lies within the 30-sample sigma's own uncertainty of its limit. The
-offset's 5.15 mV is a low draw: the model's 6.02 mV (model bench, tt) lies 17 % above it, outside
-that uncertainty, and is the figure to budget offset with. The start-up row is the time from the end
-of the startup bench's supply ramp (vdd at 0 until 1 us, full by 3 us) until every integrator node's
-CM is within 50 mV of vcm. The tune bus settles well after the CM, so the cutoff is not at its final
-value at the start-up time: a faster ramp or a reference that rises with the supply lengthens the
-start-up, and the filter must not be used until the tune bus has settled. The bench writes the CM
-nodes only, and no run of the built design measures the tune bus's settling.
+Every row of the filter is met; the start-up loop's locked rows (auto_cutoff_i, auto_cutoff_q and
+the logic_* rows) are the specification's later work, not built yet (`signoff/pending`). The offset
+row, out of reach for the first cell after three recorded attempts, is met by the k = 2 cell
+(`doc/failures.md`, attempts 4 to 6): every width of the cell doubled at the same lengths, the power
+row's budget taken for it (11.66 mW against 12), C_C moved onto the outputs' fixed CM paths so that
+the mirror group could take the area its offset needs. The model rows are the absolute difference of
+the model's figure from the transistors' at the same corner and code. The spread, 0.0138 against
+0.015, lies within the 30-sample sigma's own uncertainty of its limit. The offset's 5.15 mV is a low
+draw: the model's 6.02 mV (model bench, tt) lies 17 % above it, outside that uncertainty, and is the
+figure to budget offset with. The start-up row is the time from the end of the startup bench's
+supply ramp (vdd at 0 until 1 us, full by 3 us) until every integrator node's CM is within 50 mV of
+vcm. The tune bus settles well after the CM, so the cutoff is not at its final value at the start-up
+time: a faster ramp or a reference that rises with the supply lengthens the start-up, and the filter
+must not be used until the tune bus has settled. The bench writes the CM nodes only, and no run of
+the built design measures the tune bus's settling.
 
 Outside CI, `make crossings` ran the tune, gm_cell, cmfb_cell, tdac_cell and bq_hq_ac benches at the
 four crossings of the specification's ranges (`doc/crossings.md`): every binding and project row
