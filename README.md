@@ -113,10 +113,11 @@ bq_hq_ac 4.6, gm_cell 3.1, tdac_cell 2.0, power 1.5, cmfb_cell 1.4; the three fa
 the layouts and pytest the rest. Nearly all of it is operating points: the extracted filter has some 2,500 MOS instances (one a finger), and
 ngspice's gmin stepping takes about 950 Newton iterations (20 s at tt) to find one from zero,
 while no plain Newton step from a neighbouring code's solution, even one LSB away, converges
-(`doc/failures.md`, "CI time"). The figure moves with the host: on a later 8-core host (the same kind,
-another day) `.ci/run` on a clean clone of c00a3cd, the same benches, read 129.8 core-minutes (user
-128.7 + sys 1.1; 25 minutes 46 s of wall time), over CI's 120, and the same tree with the start-up
-loop's rows in the locked file (27fcb97) read 143.5 (31 minutes 19 s) on that host in the run just before it.
+(`doc/failures.md`, "CI time"). The figure moves with the host: on a later 8-core host (the same
+kind, another day) `.ci/run` on a clean clone of c00a3cd, the same benches, read 129.8 core-minutes
+(user 128.7 + sys 1.1; 25 minutes 46 s of wall time), over CI's 120, and the same tree with the
+start-up loop's rows in the locked file (27fcb97) read 143.5 (31 minutes 19 s) on that host in the
+run just before it, and 130.3 (25 minutes 55 s) at 42a72ca, which changed the README alone.
 
 The crossings of the specification's ranges (ss at -40 C and 3.6 V; ff at 85 C and 3.0 V; ss
 transistors with bcs rhigh and MIM, ff transistors with wcs rhigh and MIM, both at 27 C and 3.3 V)

@@ -98,12 +98,7 @@ the mirror group could take the area its offset needs. The model rows are the ab
 the model's figure from the transistors' at the same corner and code. The spread, 0.0138 against
 0.015, lies within the 30-sample sigma's own uncertainty of its limit. The offset's 5.15 mV is a low
 draw: the model's 6.02 mV (model bench, tt) lies 17 % above it, outside that uncertainty, and is the
-figure to budget offset with. The start-up row is the time from the end of the startup bench's
-supply ramp (vdd at 0 until 1 us, full by 3 us) until every integrator node's CM is within 50 mV of
-vcm. The tune bus settles well after the CM, so the cutoff is not at its final value at the start-up
-time: a faster ramp or a reference that rises with the supply lengthens the start-up, and the filter
-must not be used until the tune bus has settled. The bench writes the CM nodes only, and no run of
-the built design measures the tune bus's settling.
+figure to budget offset with.
 
 Outside CI, `make crossings` ran the tune, gm_cell, cmfb_cell, tdac_cell and bq_hq_ac benches at the
 four crossings of the specification's ranges (`doc/crossings.md`): every binding and project row
@@ -227,17 +222,18 @@ distortion (sections 7 and 10). What changes, each with its reason:
 5. **Added CMFB, one differential-difference amplifier a node.** The original's text (sections 3 and
    7) names no common-mode control; a fully differential Gm-C filter's integrator nodes are high
    impedance and need their CM held. Each of the five node pairs has one `cmfb`: pair A compares vp,
-   pair B vn, each with vcm, into a diode-connected NMOS whose gate `ctl` drives the cascoded 4u/2u CM
-   trims of every gm on that node; each output's fixed CM path (a 32u/6u source on vbp and a fixed
-   4.2u/12u sink on vfn, about 10 uA) leaves the trim a few uA. The node itself is the dominant CM
-   pole, with no capacitor on ctl; the C_C of the cells on the node add to it (item 7). Each output
-   carries the difference of two copies of a_i²·I_B, so its DC balances by construction at every
-   code and the trim covers only mismatch. Phase margin 81.2° worst (cmloop bench, ss_cold,
+   pair B vn, each with vcm, into a diode-connected NMOS whose gate `ctl` drives the cascoded 4u/2u
+   CM trims of every gm on that node; each output's fixed CM path (a 32u/6u source on vbp and a
+   fixed 4.2u/12u sink on vfn, about 10 uA) leaves the trim a few uA. The node itself is the
+   dominant CM pole, with no capacitor on ctl; the C_C of the cells on the node add to it (item 7).
+   Each output carries the difference of two copies of a_i²·I_B, so its DC balances by construction
+   at every code and the trim covers only mismatch. Phase margin 81.2° worst (cmloop bench, ss_cold,
    bq_lq n1, extracted); start-up 6.93 us worst (startup bench, ss_cold, extracted): every
    integrator CM within 50 mV of vcm after a 2 us supply ramp, with the 10 uA reference already on.
    The tune bus settles well after the CM, so the cutoff is not at its final value at the start-up
    time: a faster ramp or a reference that rises with the supply lengthens the start-up, and the
-   filter must not be used until the tune bus has settled.
+   filter must not be used until the tune bus has settled. The bench writes the CM nodes only, and
+   no run of the built design measures the tune bus's settling.
 6. **Bidirectional tuning from a 6-bit code.** The original tunes one way from the balanced mirror
    (section 2, eq. 8: a_i ≥ 1 for I_T ≥ 0), with a continuous tune current of 1 to 25 uA (Table 2),
    2 MHz at I_T = 12.5 uA (Table 1) and a cutoff range of 2 MHz ±90 % (section 9). Here I_T = code ×
